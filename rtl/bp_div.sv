@@ -1,0 +1,63 @@
+// bp_div: unsigned restoring divider, one quotient bit a cycle.
+//
+// start (one cycle, while idle) takes num and den; NW cycles later done is high for one cycle and
+// quo holds floor(num / den) until the next start. A zero den gives a quotient of all ones.
+// Used for the currents i = 2^22 / c (NW = 23, DW = 11: 23 cycles, bp_sort3s) and for the
+// probe's M = floor(8 * N_TARGET / c0) (NW = 14, DW = 11: 14 cycles, bp_meas).
+`timescale 1ns / 1ps
+
+module bp_div #(
+    parameter int NW = 23,  // numerator and quotient width
+    parameter int DW = 11   // divisor width
+) (
+    input  logic          clk,
+    input  logic          rst_n,
+    input  logic          start,
+    input  logic [NW-1:0] num,
+    input  logic [DW-1:0] den,
+    output logic          busy,
+    output logic          done,
+    output logic [NW-1:0] quo
+);
+    localparam int CW = $clog2(NW + 1);
+
+    logic [DW-1:0] rem;
+    logic [DW-1:0] dvs;
+    logic [CW-1:0] left;
+    logic [DW:0]   trial;
+    logic          take;
+
+    assign trial = {rem, quo[NW-1]};
+    assign take  = (trial >= {1'b0, dvs});
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rem  <= '0;
+            dvs  <= '0;
+            quo  <= '0;
+            left <= '0;
+            busy <= 1'b0;
+            done <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (!busy) begin
+                if (start) begin
+                    rem  <= '0;
+                    dvs  <= den;
+                    quo  <= num;
+                    left <= CW'(NW);
+                    busy <= 1'b1;
+                end
+            end else begin
+                // Shift the next numerator bit into the remainder; subtract the divisor when it fits.
+                rem  <= take ? DW'(trial - {1'b0, dvs}) : trial[DW-1:0];
+                quo  <= {quo[NW-2:0], take};
+                left <= left - 1'b1;
+                if (left == CW'(1)) begin
+                    busy <= 1'b0;
+                    done <= 1'b1;
+                end
+            end
+        end
+    end
+endmodule

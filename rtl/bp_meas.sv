@@ -1,0 +1,188 @@
+// bp_meas: counts one oscillator window in half reference periods, and computes M from the probe.
+//
+// OSC is sampled by two synchronisers, one on the rising CLK edge (the rising domain) and one on the
+// falling CLK edge (the falling domain); each is two flops and an edge detector, and each domain
+// counts its own CLK edges. The count is the sum of the two, in half reference periods (2 ns at
+// 250 MHz): c = cnt_r + cnt_f.
+//
+// Exactly which edges a count spans, in each domain (measure/counts.py reproduces this):
+// - The rising domain's arm is bp_cal's `arm` flop; it is set at one rising CLK edge, A_r (WAIT
+//   rising edges after the edge at which DIS_i, MUXEN_i and OSCEN rise). The falling domain's arm
+//   flop takes `arm` at the first falling CLK edge after A_r; call that edge A_f.
+// - An OSC rising crossing belongs to a domain when it comes after that domain's arm edge; number
+//   them T1, T2, ... from the first after the arm edge (an OSC rise is sampled high by the first edge
+//   of the domain after its crossing).
+// - T1 starts the dropped period; T2 starts the count; T(M+2) ends it.
+// - The domain's count is the number of its own CLK edges e with T2 < e <= T(M+2): rising CLK edges
+//   for the rising domain, falling CLK edges for the falling domain. (Each rise is acted on two
+//   edges after the edge that first samples it high; the latency is the same at both ends of the
+//   window, so it cancels.)
+// A domain's counter saturates at 2047; ovf is high when the sum passes 2047 (the count does not fit
+// the count file). tmo is high once 256 rising CLK edges have passed while armed with no OSC rise
+// seen by a domain that has not finished. done is high when both domains have counted M periods;
+// count, ovf and done hold until arm falls, which clears both domains (bp_cal keeps arm low for more
+// than a cycle between windows).
+//
+// Probe: mcalc (one cycle, with done high) computes M = floor(8 * n_target / count), clamped to
+// 1..127, in 14 cycles (bp_div); m_done is high for one cycle with m_val.
+`timescale 1ns / 1ps
+
+module bp_meas (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        osc,
+    input  logic        arm,       // rising-domain arm: bp_cal's flop
+    input  logic [6:0]  periods,   // M for this window (8 for the probe)
+    output logic        done,
+    output logic [11:0] count,
+    output logic        ovf,
+    output logic        tmo,
+    input  logic [10:0] n_target,
+    input  logic        mcalc,
+    output logic        m_done,
+    output logic [6:0]  m_val
+);
+    typedef enum logic [1:0] {W_DROP, W_START, W_COUNT, W_DONE} wst_t;
+
+    // ---------------------------------------------------------------- rising domain
+    logic        r1, r2, r3;       // synchroniser and edge detector
+    logic        ar1, ar2;         // arm, delayed to line up with the detector
+    logic        ev_r;
+    wst_t        st_r;
+    logic [6:0]  per_r;
+    logic [10:0] cnt_r;
+
+    assign ev_r = r2 && !r3 && ar2;   // a rise sampled after A_r
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            r1 <= 1'b0; r2 <= 1'b0; r3 <= 1'b0;
+            ar1 <= 1'b0; ar2 <= 1'b0;
+        end else begin
+            r1 <= osc; r2 <= r1; r3 <= r2;
+            ar1 <= arm; ar2 <= ar1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            st_r  <= W_DROP;
+            per_r <= '0;
+            cnt_r <= '0;
+        end else if (!arm) begin
+            st_r  <= W_DROP;
+            per_r <= '0;
+            cnt_r <= '0;
+        end else begin
+            case (st_r)
+                W_DROP:  if (ev_r) st_r <= W_START;
+                W_START: if (ev_r) begin
+                    st_r  <= W_COUNT;
+                    cnt_r <= '0;
+                    per_r <= '0;
+                end
+                W_COUNT: begin
+                    if (cnt_r != 11'h7FF) cnt_r <= cnt_r + 1'b1;
+                    if (ev_r) begin
+                        per_r <= per_r + 1'b1;
+                        if (per_r + 1'b1 == periods) st_r <= W_DONE;
+                    end
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    // ---------------------------------------------------------------- falling domain
+    logic        f1, f2, f3;
+    logic        af0, af1, af2;    // af0 is the falling domain's arm flop (set at A_f)
+    logic        ev_f, ev_f_q;
+    wst_t        st_f;
+    logic [6:0]  per_f;
+    logic [10:0] cnt_f;
+
+    assign ev_f = f2 && !f3 && af2;   // a rise sampled after A_f
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            f1 <= 1'b0; f2 <= 1'b0; f3 <= 1'b0;
+            af0 <= 1'b0; af1 <= 1'b0; af2 <= 1'b0;
+            ev_f_q <= 1'b0;
+        end else begin
+            f1 <= osc; f2 <= f1; f3 <= f2;
+            af0 <= arm; af1 <= af0; af2 <= af1;
+            ev_f_q <= ev_f && (st_f != W_DONE);
+        end
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            st_f  <= W_DROP;
+            per_f <= '0;
+            cnt_f <= '0;
+        end else if (!af0) begin
+            st_f  <= W_DROP;
+            per_f <= '0;
+            cnt_f <= '0;
+        end else begin
+            case (st_f)
+                W_DROP:  if (ev_f) st_f <= W_START;
+                W_START: if (ev_f) begin
+                    st_f  <= W_COUNT;
+                    cnt_f <= '0;
+                    per_f <= '0;
+                end
+                W_COUNT: begin
+                    if (cnt_f != 11'h7FF) cnt_f <= cnt_f + 1'b1;
+                    if (ev_f) begin
+                        per_f <= per_f + 1'b1;
+                        if (per_f + 1'b1 == periods) st_f <= W_DONE;
+                    end
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    // ---------------------------------------------------------------- result, timeout (rising domain)
+    logic [8:0] idle;
+
+    assign done  = (st_r == W_DONE) && (st_f == W_DONE);
+    assign count = {1'b0, cnt_r} + {1'b0, cnt_f};
+    assign ovf   = count > 12'd2047;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            idle <= '0;
+            tmo  <= 1'b0;
+        end else if (!arm) begin
+            idle <= '0;
+            tmo  <= 1'b0;
+        end else if ((ev_r && st_r != W_DONE) || ev_f_q || done) begin
+            idle <= '0;
+        end else if (idle == 9'd255) begin
+            tmo <= 1'b1;
+        end else begin
+            idle <= idle + 1'b1;
+        end
+    end
+
+    // ---------------------------------------------------------------- M from the probe
+    logic [13:0] mq;
+    logic        mdv_done;
+
+    bp_div #(.NW(14), .DW(11)) u_mdiv (
+        .clk(clk), .rst_n(rst_n), .start(mcalc), .num({n_target, 3'b000}), .den(count[10:0]),
+        .busy(), .done(mdv_done), .quo(mq)
+    );
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            m_done <= 1'b0;
+            m_val  <= '0;
+        end else begin
+            m_done <= mdv_done;
+            if (mdv_done) m_val <= (mq == 14'd0) ? 7'd1 : (mq > 14'd127) ? 7'd127 : mq[6:0];
+        end
+    end
+endmodule

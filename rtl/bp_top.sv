@@ -1,0 +1,79 @@
+// bp_top: the Bucket-Pair logic. Everything launches on the rising CLK edge except bp_meas's
+// falling-edge synchroniser and counter.
+//
+// Hierarchy: bp_top
+//   u_cal  bp_cal     sequence, count file and count port, CAL_START synchroniser
+//   u_meas bp_meas    OSC synchronisers, window counters; u_mdiv bp_div (14 bits) for the probe's M
+//   u_sort bp_sort3s  currents (u_div bp_div, 23 bits, background) and the three-stage sort
+//   u_lut  bp_lut     LUT and the CODE -> D register
+//
+// Reset: RST_N low clears every flop at once (asynchronous assert); its release passes a two-flop
+// synchroniser (synchronous release). After reset: natural order, counts and M cleared, DIS, MUXEN,
+// OSCEN, CAL_DONE, CAL_ERR low, D = 0 until the first rising edge after release.
+// Count port: CNT_ADDR 0..13 the counts, 14 M (CNT_WDATA[6:0]); CNT_RDATA registered, one cycle;
+// writes taken in IDLE only (not during a calibration run).
+`timescale 1ns / 1ps
+
+module bp_top (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        CAL_START,
+    input  logic [3:0]  CAL_N,
+    input  logic [10:0] N_TARGET,
+    input  logic [3:0]  CNT_ADDR,
+    input  logic [10:0] CNT_WDATA,
+    input  logic        CNT_WE,
+    input  logic [7:0]  CODE,
+    input  logic        OSC,
+    output logic [18:0] D,
+    output logic [13:0] DIS,
+    output logic [13:0] MUXEN,
+    output logic        OSCEN,
+    output logic        CAL_DONE,
+    output logic        CAL_ERR,
+    output logic [10:0] CNT_RDATA
+);
+    logic [1:0] rsync;
+    logic       rst_n;
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) rsync <= 2'b00;
+        else        rsync <= {rsync[0], 1'b1};
+    end
+    assign rst_n = rsync[1];
+
+    logic              arm, mcalc, m_done, ms_done, ms_ovf, ms_tmo, run;
+    logic [6:0]        periods, m_val;
+    logic [11:0]       ms_count, med2;
+    logic [13:0][10:0] counts;
+    logic [13:0]       cnt_new;
+    logic              sort_start, sort_abort, s1_done, sort_done, lut_we;
+    logic [6:0][3:0]   ord_a, ord_b;
+
+    bp_cal u_cal (
+        .clk(CLK), .rst_n(rst_n), .cal_start(CAL_START), .cal_n(CAL_N),
+        .cnt_addr(CNT_ADDR), .cnt_wdata(CNT_WDATA), .cnt_we(CNT_WE), .cnt_rdata(CNT_RDATA),
+        .dis(DIS), .muxen(MUXEN), .oscen(OSCEN), .cal_done(CAL_DONE), .cal_err(CAL_ERR), .run(run),
+        .arm(arm), .periods(periods), .mcalc(mcalc), .m_done(m_done), .m_val(m_val),
+        .ms_done(ms_done), .ms_count(ms_count), .ms_ovf(ms_ovf), .ms_tmo(ms_tmo),
+        .counts(counts), .cnt_new(cnt_new), .sort_start(sort_start), .sort_abort(sort_abort),
+        .s1_done(s1_done), .med2(med2), .sort_done(sort_done), .lut_we(lut_we)
+    );
+
+    bp_meas u_meas (
+        .clk(CLK), .rst_n(rst_n), .osc(OSC), .arm(arm), .periods(periods),
+        .done(ms_done), .count(ms_count), .ovf(ms_ovf), .tmo(ms_tmo),
+        .n_target(N_TARGET), .mcalc(mcalc), .m_done(m_done), .m_val(m_val)
+    );
+
+    bp_sort3s u_sort (
+        .clk(CLK), .rst_n(rst_n), .counts(counts), .cnt_new(cnt_new),
+        .start(sort_start), .abort(sort_abort), .s1_done(s1_done), .med2(med2),
+        .busy(), .done(sort_done), .ord_a(ord_a), .ord_b(ord_b), .stale_any()
+    );
+
+    bp_lut u_lut (
+        .clk(CLK), .rst_n(rst_n), .we(lut_we), .ord_a(ord_a), .ord_b(ord_b), .run(run),
+        .code(CODE), .d(D)
+    );
+endmodule

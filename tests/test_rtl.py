@@ -1,0 +1,141 @@
+"""Tests of the logic in Icarus: its order against measure/sort3s.py, its reset, its windows against
+measure/counts.py, its error cases, and the two review cases (benches/logic_cases.py)."""
+
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import counts, rtl_sort, sort3s
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = sorted((ROOT / "tests" / "cases").glob("sort3s_*.txt"))
+RTL = ["bp_div.sv", "bp_sort3s.sv", "bp_meas.sv", "bp_cal.sv", "bp_lut.sv", "bp_top.sv"]
+
+
+@pytest.fixture(scope="module")
+def sortdir(tmp_path_factory):
+    workdir = tmp_path_factory.mktemp("sort3s")
+    rtl_sort.compile_bench(workdir)
+    return workdir
+
+
+@pytest.fixture(scope="module")
+def casevvp(tmp_path_factory):
+    vvp = tmp_path_factory.mktemp("cases") / "logic_cases.vvp"
+    sources = [str(ROOT / "benches" / "logic_cases_tb.sv")] + [str(ROOT / "rtl" / n) for n in RTL]
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources], check=True)
+    return vvp
+
+
+def run_case(vvp, case):
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+case={case}"], capture_output=True, text=True,
+                         timeout=60, check=True)
+    assert "ERROR" not in run.stdout
+    return run.stdout.splitlines()
+
+
+def figures(lines):
+    out = {}
+    for line in lines:
+        name, sep, value = line.partition(" = ")
+        if sep and name not in ("arm", "osc_rise", "window"):
+            out[name] = value
+    return out
+
+
+def test_case_files_exist():
+    assert len(CASES) >= 3
+
+
+@pytest.mark.parametrize("path", CASES, ids=[p.stem for p in CASES])
+def test_cases_match_reference(path, sortdir):
+    c = sort3s.read_counts(path)
+    order, masks = rtl_sort.rtl_order(c, sortdir)
+    assert order == sort3s.order(c)
+    assert masks == sort3s.masks(order)
+
+
+@pytest.mark.parametrize("seed", range(1, 13))
+def test_seeded_random_counts_match_reference(seed, sortdir):
+    rng = random.Random(seed)
+    if seed % 3 == 0:
+        c = [rng.randint(1, 2047) for _ in range(14)]
+    elif seed % 3 == 1:
+        c = [rng.randint(845, 855) for _ in range(14)]          # many ties
+    else:
+        c = [max(1, round(rng.gauss(850, 17))) for _ in range(14)]
+    order, masks = rtl_sort.rtl_order(c, sortdir)
+    assert order == sort3s.order(c)
+    assert masks == sort3s.masks(order)
+
+
+def test_sort_under_50_cycles(sortdir):
+    found = rtl_sort.rtl_run([850 + k for k in range(14)], sortdir)
+    assert found["sort_cycles"] < 50
+    assert found["div_cycles"] <= 14 * 26                      # about 23 cycles a current
+
+
+def test_rtl_sort_rejects_garbled_output():
+    good = "div_cycles = 3\nsort_cycles = 35\norder = " + " ".join(
+        f"({a},{b})" for a, b in sort3s.natural_order()) + "\nmasks = " + " ".join(
+        f"{m:04x}" for m in sort3s.natural_masks()) + "\n"
+    assert rtl_sort.parse(good)["order"] == sort3s.natural_order()
+    for bad in [good.replace("sort_cycles = 35\n", ""), good + "something else\n",
+                good.replace("(12,13)", "(12,13) (1,2)"), good.replace("3fff", "3ff"),
+                good + "ERROR bench failed\n", good.replace("= 35", "= x")]:
+        with pytest.raises(rtl_sort.RtlError):
+            rtl_sort.parse(bad)
+
+
+def test_rtl_sort_rejects_garbled_counts(sortdir):
+    with pytest.raises(sort3s.SortError):
+        rtl_sort.rtl_order([850] * 13, sortdir)
+
+
+def test_reset_leaves_no_unknown_output(casevvp):
+    found = figures(run_case(casevvp, "reset"))
+    assert found["unknown_outputs"] == "0"
+    assert found["failures"] == "0"
+
+
+def test_error_cases(casevvp):
+    found = figures(run_case(casevvp, "errors"))
+    assert found["failures"] == "0"
+
+
+def test_windows_match_counts_from_edges(casevvp):
+    # A full run at N_TARGET = 850: each window's count equals measure/counts.py's count from the
+    # same OSC rises and CLK edges (R8), exactly.
+    lines = run_case(casevvp, "windows")
+    found = figures(lines)
+    assert found["failures"] == "0"
+    rise0, period = float(found["clk_rise0"]), float(found["clk_period"])
+    n = np.arange(20000)
+    rise, fall = rise0 + period * n, rise0 + period / 2 + period * n
+    windows, cur = [], None
+    for line in lines:
+        name, _, value = line.partition(" = ")
+        if name == "arm":
+            cur = {"arm": float(value), "osc": []}
+        elif name == "osc_rise":
+            cur["osc"].append(float(value))
+        elif name == "window":
+            cur["periods"], cur["count"] = map(int, value.split())
+            windows.append(cur)
+    assert len(windows) == 15                                  # probe and 14 cells
+    assert windows[0]["periods"] == 8
+    m = counts.m_from_probe(windows[0]["count"], 850)
+    assert all(w["periods"] == m for w in windows[1:])
+    for w in windows:
+        assert w["count"] == counts.expected_count(rise, fall, w["osc"], w["arm"], w["periods"])
+
+
+def test_review_cases():
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "logic_cases.py")], capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines() == ["partial_m_err = 0", "b2b_order_err = 0"], run.stderr
