@@ -1,0 +1,59 @@
+"""From a cell's current to the count that the logic would store, through the ring's simulated curve.
+
+The ring's period follows a power law of its input current over the few per cent that the cells span:
+T(I) = T0 * (I / I0) ** (-S), fitted in log-log through periods simulated at a few currents. The logic counts
+both clock edges over M periods (the plan, section 4): c = 2 * f_ref * M * T. The probe counts M0 = 8 periods
+of the first measured cell, c0, and M = floor(M0 * N_TARGET / c0), clamped to 1..127.
+"""
+
+import math
+
+import numpy as np
+
+F_REF = 250e6
+M0 = 8
+
+
+class CurveError(ValueError):
+    """A ring curve that can't be fitted or used."""
+
+
+def fit_curve(currents, periods):
+    """(T0, I0, S) of T = T0 * (I/I0)**-S, least squares in log-log; I0 is the middle current given."""
+    i, t = np.asarray(currents, float), np.asarray(periods, float)
+    if i.shape != t.shape or i.ndim != 1 or len(i) < 2:
+        raise CurveError("the curve needs two or more (current, period) points")
+    if np.any(i <= 0) or np.any(t <= 0) or not np.all(np.isfinite(i)) or not np.all(np.isfinite(t)):
+        raise CurveError("currents and periods must be positive and finite")
+    if len(set(i)) != len(i):
+        raise CurveError("two points of the curve share a current")
+    i0 = float(np.median(i))
+    slope, intercept = np.polyfit(np.log(i / i0), np.log(t), 1)
+    s = -slope
+    if not s > 0:
+        raise CurveError(f"the ring's period does not fall as its current rises (S = {s:.3g})")
+    return math.exp(intercept), i0, s
+
+
+def period(curve, current):
+    t0, i0, s = curve
+    return t0 * (np.asarray(current, float) / i0) ** (-s)
+
+
+def probe_m(c0, n_target):
+    """M from a probe count c0, as the logic takes it."""
+    if c0 < 1:
+        raise CurveError(f"probe count {c0} is below one")
+    return int(min(127, max(1, (M0 * n_target) // c0)))
+
+
+def count(curve, current, m, phase=0.5):
+    """Counts in half reference periods over m periods; phase is where the window's start falls in a half period."""
+    return np.floor(2 * F_REF * m * period(curve, current) + phase).astype(int)
+
+
+def quantised_counts(curve, currents, n_target, phase=0.5):
+    """(M, counts) for cells measured in index order, the first one probed over M0 periods."""
+    c0 = int(count(curve, currents[0], M0, phase))
+    m = probe_m(c0, n_target)
+    return m, [int(c) for c in count(curve, currents, m, phase)]

@@ -1,0 +1,43 @@
+"""Tests of the ring curve fit and the count quantisation."""
+
+import numpy as np
+import pytest
+
+from measure import counts_model as cm
+
+
+def test_fit_recovers_a_power_law_and_its_sign():
+    i = np.array([240e-6, 250e-6, 260e-6])
+    t = 25e-9 * (i / 250e-6) ** -0.95
+    t0, i0, s = cm.fit_curve(i, t)
+    assert s == pytest.approx(0.95, rel=1e-9)
+    assert t0 == pytest.approx(25e-9, rel=1e-9)
+    assert cm.fit_curve(i[::-1], t[::-1])[2] == pytest.approx(0.95, rel=1e-9)
+
+
+def test_rising_period_with_current_fails():
+    with pytest.raises(cm.CurveError):
+        cm.fit_curve([1, 2, 3], [1, 2, 3])
+
+
+@pytest.mark.parametrize("i,t", [([1.0], [1.0]), ([1, 1], [1, 2]), ([1, -2], [1, 2]), ([1, 2], [1, np.nan])])
+def test_bad_curves_fail(i, t):
+    with pytest.raises(cm.CurveError):
+        cm.fit_curve(i, t)
+
+
+def test_probe_and_window_at_40_mhz():
+    curve = (25e-9, 250e-6, 1.0)
+    # probe: 2 * 250 MHz * 8 * 25 ns = 100 half periods; M = floor(8 * 850 / 100) = 68
+    m, counts = cm.quantised_counts(curve, [250e-6, 250e-6 * 1.01], 850)
+    assert m == 68
+    assert counts[0] == 850
+    assert counts[1] == int(np.floor(850 / 1.01 + 0.5))
+    assert counts[1] < counts[0]  # more current, fewer counts
+
+
+def test_m_is_clamped():
+    assert cm.probe_m(1, 850) == 127
+    assert cm.probe_m(10**6, 850) == 1
+    with pytest.raises(cm.CurveError):
+        cm.probe_m(0, 850)
