@@ -149,4 +149,6 @@ cw_vbc VBC VSS 60f
 cw_vswl VSWL VSS 60f
 * Mux output to the ring, about 50 um.
 cw_meas MEAS VSS 10f
+* Ring output to the edge of the core, where the logic's input buffer sits, about 50 um.
+cw_osc OSC VSS 10f
 .ends dac_core

@@ -1,9 +1,12 @@
-// bp_div: unsigned restoring divider, one quotient bit a cycle.
+// bp_div: unsigned restoring divider, two quotient bits a cycle.
 //
-// start (one cycle, while idle) takes num and den; NW cycles later done is high for one cycle and
-// quo holds floor(num / den) until the next start. A zero den gives a quotient of all ones.
-// Used for the currents i = 2^22 / c (NW = 23, DW = 11: 23 cycles, bp_sort3s) and for the
-// probe's M = floor(8 * N_TARGET / c0) (NW = 14, DW = 11: 14 cycles, bp_meas).
+// start (one cycle, while idle) takes num and den; ceil(NW/2) cycles later done is high for one cycle
+// and quo holds floor(num / den) until the next start. A zero den gives a quotient of all ones.
+// Each cycle shifts two numerator bits into the remainder, one after the other, subtracting the
+// divisor after each where it fits (two restoring steps in series: two DW+1-bit compares and
+// subtracts a cycle); an odd NW ends with one step.
+// Used for the currents i = 2^22 / c (NW = 23, DW = 11: 12 cycles, bp_sort3s) and for the
+// probe's M = floor(8 * N_TARGET / c0) (NW = 14, DW = 11: 7 cycles, bp_meas).
 `timescale 1ns / 1ps
 
 module bp_div #(
@@ -27,8 +30,18 @@ module bp_div #(
     logic [DW:0]   trial;
     logic          take;
 
-    assign trial = {rem, quo[NW-1]};
-    assign take  = (trial >= {1'b0, dvs});
+    // Two restoring steps: the first on (rem, quo), the second on its result.
+    logic [DW:0]   trial2;
+    logic          take2;
+    logic [DW-1:0] rem1;
+    logic [NW-1:0] quo1;
+
+    assign trial  = {rem, quo[NW-1]};
+    assign take   = (trial >= {1'b0, dvs});
+    assign rem1   = take ? DW'(trial - {1'b0, dvs}) : trial[DW-1:0];
+    assign quo1   = {quo[NW-2:0], take};
+    assign trial2 = {rem1, quo1[NW-1]};
+    assign take2  = (trial2 >= {1'b0, dvs});
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -48,12 +61,18 @@ module bp_div #(
                     left <= CW'(NW);
                     busy <= 1'b1;
                 end
+            end else if (left == CW'(1)) begin
+                // Odd NW: the last bit alone.
+                rem  <= rem1;
+                quo  <= quo1;
+                left <= '0;
+                busy <= 1'b0;
+                done <= 1'b1;
             end else begin
-                // Shift the next numerator bit into the remainder; subtract the divisor when it fits.
-                rem  <= take ? DW'(trial - {1'b0, dvs}) : trial[DW-1:0];
-                quo  <= {quo[NW-2:0], take};
-                left <= left - 1'b1;
-                if (left == CW'(1)) begin
+                rem  <= take2 ? DW'(trial2 - {1'b0, dvs}) : trial2[DW-1:0];
+                quo  <= {quo1[NW-2:0], take2};
+                left <= left - CW'(2);
+                if (left == CW'(2)) begin
                     busy <= 1'b0;
                     done <= 1'b1;
                 end

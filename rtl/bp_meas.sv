@@ -24,7 +24,7 @@
 // than a cycle between windows).
 //
 // Probe: mcalc (one cycle, with done high) computes M = floor(8 * n_target / count), clamped to
-// 1..127, in 14 cycles (bp_div); m_done is high for one cycle with m_val.
+// 1..127, in 7 cycles (bp_div); m_done is high for one cycle with m_val.
 `timescale 1ns / 1ps
 
 module bp_meas (

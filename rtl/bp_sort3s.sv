@@ -1,7 +1,7 @@
 // bp_sort3s: the currents of the 14 half cells and the three-stage sort (3S-CS) of the plan,
 // section 4, in integers. measure/sort3s.py is the reference and has the same tie rules.
 //
-// Currents. cur[k] = floor(2^22 / counts[k]) from one sequential divider (bp_div, 23 cycles a
+// Currents. cur[k] = floor(2^22 / counts[k]) from one sequential divider (bp_div, 12 cycles a
 // current). Each count has a "current stale" flag, set when cnt_new[k] is high (a count-port write
 // or a new measurement stored). In the background, whenever the divider is idle and a flag is set,
 // the divider takes the lowest stale index; when it ends, cur[k] is written and the flag cleared,

@@ -4,7 +4,7 @@
 // Hierarchy: bp_top
 //   u_cal  bp_cal     sequence, count file and count port, CAL_START synchroniser
 //   u_meas bp_meas    OSC synchronisers, window counters; u_mdiv bp_div (14 bits) for the probe's M
-//   u_sort bp_sort3s  currents (u_div bp_div, 23 bits, background) and the three-stage sort
+//   u_sort bp_sort3s  currents (u_div bp_div, 23 bits, 12 cycles a current, background) and the three-stage sort
 //   u_lut  bp_lut     LUT and the CODE -> D register
 //
 // Reset: RST_N low clears every flop at once (asynchronous assert); its release passes a two-flop

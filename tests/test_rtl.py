@@ -76,7 +76,7 @@ def test_seeded_random_counts_match_reference(seed, sortdir):
 def test_sort_under_50_cycles(sortdir):
     found = rtl_sort.rtl_run([850 + k for k in range(14)], sortdir)
     assert found["sort_cycles"] < 50
-    assert found["div_cycles"] <= 14 * 26                      # about 23 cycles a current
+    assert found["div_cycles"] <= 14 * 15                      # 12 cycles of division a current, and the hand-over
 
 
 def test_rtl_sort_rejects_garbled_output():
