@@ -1,0 +1,116 @@
+"""The schedule of the `top` bench, shared by its generator (benches/gen_top.py) and its post script
+(measure/top_post.py), so that the deck and its reading cannot drift apart.
+
+Clock: 250 MHz (4 ns), rising edges at 2 ns + 4 ns * c (cycle c), falling edges 2 ns later; the logic
+launches on the rising edge, the drivers latch on the falling one. A logic input given for cycle c
+changes at 4 ns * c + 0.6 ns, 1.4 ns before the rising edge that samples it.
+
+Sequence (the plan, section 6, "top"):
+  cycles 0..1      RST_N low
+  cycles 5..16     12 counts written through the count port on successive clocks (cells 2..13)
+  cycle  17        M written (count-port address 14): cells 0 and 1 are counted over the stored M
+  cycles 20..22    CAL_START high; CAL_N = 2 and N_TARGET = 50 throughout
+  ...              the logic measures cells 0 and 1, sorts the 14 counts and writes the LUT
+  cycle  RAMP0     CAL_DONE must be high; codes 0, 4, ... 252 follow, one a cycle
+  cycles RAMP0..   count-port addresses 0..14 are read back at the same time, one a cycle
+"""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PRELOAD = ROOT / "tests" / "cases" / "top_preload.txt"
+
+PERIOD = 4e-9
+T_RISE0 = 2e-9                 # first rising CLK edge (cycle 0)
+T_SET = 0.6e-9                 # an input for cycle c changes at c * PERIOD + T_SET
+RESET_CYCLES = 2
+WRITE0 = 5                     # first count-port write
+START_CYCLES = (20, 21, 22)    # CAL_START high
+CAL_N = 2
+N_TARGET = 50
+RAMP0 = 250                    # first ramp code (1.0 us): CAL_DONE is checked high here (it rises near 0.9 us)
+RAMP_CODES = list(range(0, 256, 4))
+READ_ADDRS = list(range(15))   # counts 0..13 and M
+TAIL_CYCLES = 2
+T_STOP = (RAMP0 + len(RAMP_CODES) + TAIL_CYCLES) * PERIOD
+
+
+class PlanError(ValueError):
+    """A preload file that is missing or does not hold 12 counts of cells 2..13 and M."""
+
+
+def read_preload(path=PRELOAD):
+    """(counts {cell: count} for cells 2..13 in the order written, M) from the preload file.
+
+    Lines 'cell count' (cells 2..13, each once, in the order they are written) and one 'M value'.
+    '#' starts a comment."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"{path}: no such preload file")
+    counts, m = {}, None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise PlanError(f"{path}:{number}: expected 'cell count' or 'M value', got {line!r}")
+        key, value = words
+        try:
+            value = int(value)
+        except ValueError:
+            raise PlanError(f"{path}:{number}: {value!r} is not an integer") from None
+        if key == "M":
+            if m is not None or not 1 <= value <= 127:
+                raise PlanError(f"{path}:{number}: M given twice or outside 1..127")
+            m = value
+            continue
+        try:
+            cell = int(key)
+        except ValueError:
+            raise PlanError(f"{path}:{number}: {key!r} is not a cell number") from None
+        if not 2 <= cell <= 13 or cell in counts or not 1 <= value <= 2047:
+            raise PlanError(f"{path}:{number}: cell {cell} outside 2..13, repeated, or count outside 1..2047")
+        counts[cell] = value
+    if sorted(counts) != list(range(2, 14)) or m is None:
+        raise PlanError(f"{path}: needs counts of cells 2..13 and M")
+    return counts, m
+
+
+def t_set(cycle):
+    return cycle * PERIOD + T_SET
+
+
+def t_rise(cycle):
+    return T_RISE0 + cycle * PERIOD
+
+
+def write_cycles(counts):
+    """[(cycle, address, data)] of the count-port writes: the 12 counts, then M."""
+    cells, m = counts
+    plan = [(WRITE0 + k, cell, value) for k, (cell, value) in enumerate(cells.items())]
+    plan.append((WRITE0 + len(plan), 14, m))
+    return plan
+
+
+def read_cycles():
+    """[(cycle, address)]: the address is sampled at the rising edge of the cycle; CNT_RDATA holds the
+    entry from that edge to the next, and is read in the middle, at t_rise(cycle) + PERIOD / 2."""
+    return [(RAMP0 + k, addr) for k, addr in enumerate(READ_ADDRS)]
+
+
+def ramp_cycles():
+    """[(cycle, code)]: CODE is sampled at the rising edge of the cycle into the D register, the drivers
+    latch it at the falling edge of the same cycle, and it is settled before the next falling edge."""
+    return [(RAMP0 + k, code) for k, code in enumerate(RAMP_CODES)]
+
+
+def last_write_cycle(counts):
+    return write_cycles(counts)[-1][0]
+
+
+def check_plan(counts):
+    """The schedule's cycles must not overlap."""
+    if last_write_cycle(counts) >= START_CYCLES[0]:
+        raise PlanError("the count-port writes run into CAL_START")
+    if START_CYCLES[-1] >= RAMP0:
+        raise PlanError("CAL_START runs into the ramp")
