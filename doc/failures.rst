@@ -1,0 +1,136 @@
+Design failures
+===============
+
+Each failure met while designing Bucket-Pair, with its cause and its fix. Figures are from hand runs of
+the named bench at the named corner, schematic, unless a sign-off run is named.
+
+No cascode headroom at ss_cold
+------------------------------
+*Seen:* in the first cut, with the output at VDD - 0.2 V at ss, -40 C, 1.08 V, cd - s was 0.228 V against
+the 0.239 V that the cascode needs (its Vdsat + 0.1 V), and s sat only 48 mV above the unit's Vdsat.
+
+*Cause:* a switch of 3 um a unit needed 0.63 V of Vgs, which left cd at 0.451 V.
+
+*Fix:* switch 6 um a unit (cd 0.497 V), cascode 3 um a unit (Vdsat 0.124 V), and the bias block's replica
+cascode and VBC-stack device scaled to match (``ip/cell_sw.spice``, ``ip/bias.spice``).
+
+Driver output stage far too small
+---------------------------------
+*Seen:* after the switch was widened, the full-scale step took 2.24 ns to settle at tt (1.32 ns before),
+and the falling switch gate took about 3 ns at ss, -40 C.
+
+*Cause:* the output stage was sized for 0.9 fF of switch gate a unit, far below the switch's real gate
+charge; a gate still sliding down pushes its Cgs current through the on switch into the output.
+
+*Fix:* output stage PMOS 0.4 um + n x 0.4 um, NMOS 0.2 um + n x 0.5 um (``ip/sw_driver.spice``).
+
+VSWL too high at ss_cold
+------------------------
+*Seen:* at ss, -40 C the full-scale step settled in 2.21 ns with a 0.46 mV tail just inside the band.
+
+*Cause:* with VSWL at 0.40 V the output stage's pull-down NMOS had about 0.1 V of overdrive, and almost
+none while VSWL bumped up by 0.15 V after each step.
+
+*Fix:* the VSWL diode's gate sits one rppd drop (1.6 kOhm, about 0.1 V) above its drain, which gives
+VSWL 0.14 to 0.29 V over the corners; ss, -40 C settling is 1.87 ns (``ip/bias.spice``).
+
+A flip-flop driver cannot be swept statically
+---------------------------------------------
+*Seen:* the static code sweep of the ``inl`` bench (256 codes twice, plus the 19 cells alone, at every
+corner and seed) needed one clock period a code with a master-slave flip-flop in every driver: at the
+speed of the first ``top`` runs (about 1 s of CPU a simulated ns) some 30 minutes a run, far over the
+time that the plan gives the bench.
+
+*Cause:* a master-slave flip-flop has no transparent state, so every code needs a clock edge through all
+19 drivers.
+
+*Fix:* the driver's storage is one latch, transparent while CLK is low and holding while it is high. The
+logic launches D on the rising edge and D is still by the falling edge (design review R9), so the latch
+opens at the falling edge onto still data and all drivers switch on that edge, as before; it also has
+8 devices fewer a driver (32). With CLK held low the static sweep needs no clock (``ip/sw_driver.spice``).
+
+A DC sweep of the core does not converge point to point
+-------------------------------------------------------
+*Seen:* a ``.dc`` sweep of the whole core over the codes (a table of D levels against the sweep index)
+fell back to dynamic gmin stepping at every point, about 1.5 s a point; a finer sweep or more iterations
+made it slower.
+
+*Cause:* the kit's rppd model (r3_cmc with its thermal node) in the bias block stops Newton's method from
+following the sweep when the currents reroute; with the rppd resistors replaced by plain ones, in a
+scratch copy only, the same sweep converged at once.
+
+*Fix:* the ``inl`` bench's static sweep is a transient with the clock held low and each code held 10 ns,
+read at its end (``measure/inl_bench.py``). The rppd resistors stay in the bias block.
+
+The logic was silent in d_cosim
+-------------------------------
+*Seen:* in the first ``top`` run no output of the logic ever moved: no calibration, no LUT, no read-back.
+
+*Cause:* ngspice's Icarus interface passes at most 32 bits through one port of the Verilog module; the
+43-bit input port stopped the logic (a 33-bit output port hung the run).
+
+*Fix:* ``rtl/bp_cosim.sv`` splits its input into ports of 32 and 11 bits and its output into 32 and 29;
+d_cosim joins them in order, so the deck's node lists still read as one vector each.
+
+The supply bench printed no figure
+----------------------------------
+*Seen:* ``supply`` ended without ``idd_ma``.
+
+*Cause:* ``meas ... avg par('-1000*i(vdd)')`` inside ``.control`` fails with "no such vector".
+
+*Fix:* ``let idd = -1000*i(vdd)``, then the average of ``idd`` (``benches/supply.sp``).
+
+A ring without restoring inverters
+----------------------------------
+*Seen:* the first ring, five starved inverters alone, gave S = 0.91 at tt and 0.85 at ss, -40 C, and only
+25 MHz (``osc``).
+
+*Cause:* each stage switched the next at that stage's own threshold plus an overdrive that grows with the
+current, so the delay did not scale as 1/I.
+
+*Fix:* an unstarved inverter after each starved stage restores the ramp to a sharp edge at a threshold that
+does not move with the current; the MIM loads were resized for about 40 MHz (``ip/ring_osc.spice``).
+
+Restoring inverters at minimum size
+-----------------------------------
+*Seen:* S = 0.80 with minimum-size restoring inverters.
+
+*Cause:* the mirrors' output conductance and the restoring inverter's lag behind a slow ramp.
+
+*Fix, partial:* 4 um / 8 um restoring inverters and a 2 um / 2 um NMOS mirror: S = 0.875 at tt. S stays
+0.75 to 0.92 over the corners, under the plan's 0.9 (open, in the pending list); the count step is still
+0.13 to 0.16 %, within row 4's 0.25 %. Moving the starving switches to the rails, with or without matched
+series devices, gave 0.77 to 0.81 and was dropped.
+
+A short-channel mux drops too much
+----------------------------------
+*Seen:* mux switches of L = 0.13 um dropped 100 to 175 mV at 250 uA at ss, -40 C for widths of 10 to
+30 um, against the 50 mV budget (design review R10).
+
+*Cause:* the switch works at the edge of saturation with little overdrive, and the short device's
+threshold is higher (the kit's halo implant).
+
+*Fix:* L = 0.3 um, W = 40 um: 39 mV at ss, -40 C (``ip/meas_mux.spice``).
+
+The osc bench took 10 minutes a run
+-----------------------------------
+*Seen:* simulating the whole M-period window twice (at IREF and IREF x 1.01) took 10.6 minutes a run.
+
+*Cause:* two windows of about 1.7 us of the whole array and the ring.
+
+*Fix:* the period is taken over 16 periods from the same edge as the window would start; on the ring alone
+this matches 64-period windows within 0.005 of S. A run takes about 3.5 minutes. The second run first
+stopped 20 ns after the first run's last edge and lost an edge at ss, 85 C, 1.32 V; it now runs one
+period and 30 ns longer (``benches/osc.sp``).
+
+Calibration waited on the divider
+---------------------------------
+*Seen:* in the first ``top`` run on transistors, cells 0 and 1 were measured by 0.66 us, but CAL_DONE rose
+only at 1.51 us, after the ramp was due to start, so the ramp ran on D held at 0.
+
+*Cause:* the 14 currents 2^22/c come from one sequential divider, one quotient bit a cycle (24 cycles a
+current): 12 counts written and 2 measured need 1.34 us of division, far more than the plan's "sort in
+0.2 us" once the windows are short (N_TARGET = 50).
+
+*Fix:* ``rtl/bp_div.sv`` takes two quotient bits a cycle (two restoring steps in series), 12 cycles a
+current; CAL_DONE now rises at about 0.9 us in the same sequence (Icarus). The bench's ramp starts at 1 us.
