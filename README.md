@@ -33,30 +33,33 @@ transistor-level SPICE on the kit's sg13_lv devices, rppd and cap_cmim; the logi
 
 ## Results
 
-Figures from the runs named below (2026-12-22, `signoff sim signoff/bucket_pair.toml BENCH --corner ...`),
-all on the schematic (transistors with estimated wire loads; nothing is drawn or extracted yet, and the
-model is not built). The whole `signoff run` of CI judges every row at every corner; `signoff/pending`
-lists what is not met or not built.
+Figures from the whole `signoff run signoff/bucket_pair.toml` that `.ci/run` made on a clean clone of commit
+db8beab (2026-12-22; SIGNOFF OPEN, its spec check 60 minutes on 8 cores), over the four locked corners (tt,
+ss_cold, ss_hot, ff_hot), the two crossings and five mismatch seeds where a row asks for them. All are on the
+schematic: transistors with estimated wire loads; nothing is drawn or extracted yet, and the model is not
+built. `signoff/pending` lists what is not met or not built.
 
-| row (specification, section 6) | limit | figure | corners, run | from |
+| row (specification, section 6) | limit | figure: worst (range) | where | from |
 |---|---|---|---|---|
-| function_tt: 64-code ramp, whole DAC with the logic | <= 0.5 LSB | 0.020 LSB | tt; `top` | schematic |
-| measure_tt: counts of cells 0 and 1 against the window | <= 1 count | 0 | tt; `top` | schematic |
-| lut_tt: switch states against the sorted LUT | 0 | 0 | tt; `top` | schematic |
-| 1, inl_cal: INL after calibration | <= 0.8 LSB | 0.148 to 0.210 LSB | tt, seeds 1 and 2; `inl --samples 2` | schematic |
-| 1, inl_raw: INL before calibration (printed beside) | none | 0.248 to 0.311 LSB | tt, seeds 1 and 2; `inl --samples 2` | schematic |
-| 2, dnl_cal: DNL after calibration | <= 0.5 LSB | 0.165 to 0.224 LSB | tt, seeds 1 and 2; `inl --samples 2` | schematic |
-| 3, settle: full-scale step to 0.5 LSB | <= 3 ns | 0.88 / 1.87 / 1.44 / 0.93 ns | tt / ss_cold / ss_hot / ff_hot; `settle` | schematic |
-| 4, count_step: one count step | <= 0.25 % | 0.130 to 0.159 % | tt, ss_cold, ss_hot, ff_hot; `osc` | schematic |
-| 4, cell_time: time to measure one cell | <= 2 us | 1.851 to 1.886 us | tt, ss_cold, ss_hot, ff_hot; `osc` | schematic |
-| 4, count_step_fast | <= 0.25 % | 0.145 % | ff_hot at 1.08 V; `osc` | schematic |
-| 4, cell_time_slow | <= 2 us | 1.886 us | ss_cold at 1.32 V; `osc` | schematic |
-| 7, supply: converting at full-scale code | <= 10 mA | 4.37 mA, transistors only | tt; `supply` | schematic; the logic's share is not added yet |
-| 5, cal_gain; 6, sfdr; model_fit | | not built | | model |
+| function_tt, function: settled 64-code ramp, whole DAC with the logic | <= 0.5 LSB | 0.025 LSB (0.015 to 0.025) | ff_hot; 4 corners | schematic |
+| measure_tt, measure: counts of cells 0 and 1 against the window | <= 1 count | 0 | 4 corners | schematic |
+| lut_tt, lut: switch states against the sorted LUT | 0 | 0 | 4 corners | schematic |
+| 1, inl_cal: INL after calibration | <= 0.8 LSB | 0.244 LSB (0.074 to 0.244) | ss_cold seed 1; 4 corners x 5 seeds | schematic |
+| 1, inl_raw: INL before calibration (printed beside) | none | 0.110 to 0.422 LSB | 4 corners x 5 seeds | schematic |
+| 2, dnl_cal: DNL after calibration | <= 0.5 LSB | 0.273 LSB (0.092 to 0.273) | ss_cold seed 1; 4 corners x 5 seeds | schematic |
+| 3, settle: full-scale step to 0.5 LSB | <= 3 ns | 1.87 ns (0.88 to 1.87) | ss_cold; 4 corners | schematic |
+| 4, count_step: one count step | <= 0.25 % | 0.159 % (0.129 to 0.159) | ss_hot; 4 corners | schematic |
+| 4, cell_time: time to measure one cell | <= 2 us | 1.869 us (1.860 to 1.869) | ss_hot; 4 corners | schematic |
+| 4, count_step_fast | <= 0.25 % | 0.145 % | ff_hot at 1.08 V | schematic |
+| 4, cell_time_slow | <= 2 us | 1.886 us | ss_cold at 1.32 V | schematic |
+| 7, supply: converting at full-scale code | <= 10 mA | 4.37 mA, transistors only | tt | schematic; the logic's share is not added yet |
+| 5, cal_gain; 6, sfdr; model_fit | | not measured: the model is not built | | model |
 
-The ring runs at 34 to 48 MHz over the corners and crossings, with a count-versus-current sensitivity S of
-0.75 to 0.92 (`osc`); the measured cell's cd - s is 0.17 to 0.42 V. In the `inl` runs at tt the 14 half
-cells spread by 0.33 to 0.53 % (one sigma), M is 68 periods and the full scale is 4.03 to 4.05 mA.
+In the same run the `osc` bench puts the ring at 34 to 48 MHz over the corners and the two crossings, with a
+count-versus-current sensitivity S of 0.75 to 0.92, and the measured cell's cd - s at 0.17 to 0.42 V; in the
+`inl` runs at tt, seeds 1 and 2, the 14 half cells spread by 0.33 and 0.53 % (one sigma), M is 68 periods and
+the full scale is 4.05 and 4.03 mA. The whole run is long: `top` takes about 35 minutes a corner and `inl`
+about 12 minutes a run, so CI takes about an hour on 8 cores, over its 30-minute aim.
 
 ## Use
 
