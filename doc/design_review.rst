@@ -146,7 +146,7 @@ Departures from the plan
   the logic launches new D on that same edge, so the margin is the logic's clock-to-output and the kit
   buffer's delay less the clock skew between logic and drivers. The flow's constraints must hold it with
   a hold check on D against the rising edge (the flow is not built yet; it stands in the pending list).
-- The `inl` sweep is a transient with the clock held low and each code held 10 ns, not a DC sweep: the kit's
+- The `inl` sweep is a transient with the clock held low, each code held 10 ns (each cell alone 60 ns), not a DC sweep: the kit's
   rppd model stops a DC sweep of the core from converging point to point (``doc/failures.rst``).
 - `rtl/bp_cosim.sv` has two input ports (32 and 11 bits) and two output ports (32 and 29 bits), not one
   of each: ngspice's Icarus interface passes at most 32 bits a port. The deck's node lists still read as

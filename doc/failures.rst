@@ -134,3 +134,15 @@ current): 12 counts written and 2 measured need 1.34 us of division, far more th
 
 *Fix:* ``rtl/bp_div.sv`` takes two quotient bits a cycle (two restoring steps in series), 12 cycles a
 current; CAL_DONE now rises at about 0.9 us in the same sequence (Icarus). The bench's ramp starts at 1 us.
+
+The inl bench read the cells before the bias had settled
+--------------------------------------------------------
+*Seen:* in the ``inl`` sweep at tt (seed 1) the total output current of the 19 single-cell patterns spread by
+1.3 uA with each held 10 ns, and 0.3 uA held 30 ns; with 30 ns the half cells' counts moved by one and the
+sorted order changed.
+
+*Cause:* each switching kicks the bias nodes, which settle with a time constant of about 15 ns; 10 ns holds
+leave about 0.1 % of a half cell's current in the reading, a share of the cells' 0.3 to 0.5 % spread.
+
+*Fix:* the single-cell patterns, on which the order rests, are held 60 ns; the 256-code sweeps keep 10 ns,
+where 30 ns moved the INL after calibration of that seed by 0.011 LSB (``measure/inl_bench.py``).

@@ -11,8 +11,11 @@ A command bench. At the corner and mismatch sample that signoff gives ($SIGNOFF_
     against the reference (measure/sort3s.py);
  5. a second DC sweep of the same netlist: the 19 singles again (they must equal the first sweep's, or the
     two sweeps did not simulate the same mismatch draw) and all 256 codes in the sorted order.
-The sweeps are static: the clock is held low, so the drivers' latches are transparent, and each pattern is held
-10 ns and read at its end; D comes through 1 kOhm with 100 ps edges. No source drives a switch gate.
+The sweeps are static: the clock is held low, so the drivers' latches are transparent; each cell alone is held
+60 ns and each code 10 ns, and read at the end of its hold; D comes through 1 kOhm with 100 ps edges. No source
+drives a switch gate. With every pattern held 30 ns instead of 10 ns, one tt seed gave 0.221 LSB of INL after
+calibration against 0.210 LSB (its counts moved by one and its order changed: the half cells lie within a few
+counts of each other), which is why the singles now have the longer hold.
 Prints inl_raw_lsb, dnl_raw_lsb, inl_cal_lsb, dnl_cal_lsb (end-point, LSB), and n_target, m_periods,
 ring_s (the ring's sensitivity S), cell_sigma_pct (spread of the 14 half cells) and full_scale_ma for the
 record. The model's INL curve is not built yet, so model_err_lsb is not printed.
@@ -31,9 +34,12 @@ from measure import counts_model, linearity, rtl_sort, sort3s, waves
 ROOT = Path(__file__).resolve().parent.parent
 N_TARGET = 850
 RLOAD = 50.0
-PERIOD = 10e-9          # each pattern is held this long
+PERIOD = 10e-9          # each code of a sweep is held this long
+HOLD_SINGLE = 60e-9     # each cell alone, and all cells off, is held this long: the bias settles from each
+                        # switching with a time constant of about 15 ns (the singles' total current spread
+                        # 1.3 uA after 10 ns, 0.3 uA after 30 ns, at tt), and the order rests on these
 EDGE = 100e-12
-T0 = 20e-9              # the first pattern from the operating point on, the next from T0
+T0 = 20e-9              # added to the first pattern's hold: it starts from the operating point
 SAMPLE_BEFORE = 0.2e-9
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 HALF, BINARY = 14, 5
@@ -58,26 +64,32 @@ def ngspice(deck, name, folder):
     return log
 
 
-def pwl(levels, vdd):
-    """A PWL text for one D input: levels[k] is its value for pattern k, held from T0 + (k - 1) * PERIOD
-    to T0 + k * PERIOD; it changes with EDGE edges."""
+def ends(holds):
+    """The end of each pattern's hold: pattern 0 from 0 to T0 + holds[0], pattern k from ends[k-1]."""
+    return T0 + np.cumsum(np.asarray(holds, float))
+
+
+def pwl(levels, vdd, t_end):
+    """A PWL text for one D input: levels[k] is its value for pattern k, held until t_end[k]; it changes
+    at t_end[k - 1] with EDGE edges."""
     points = [(0.0, levels[0] * vdd)]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
-            t = T0 + (k - 1) * PERIOD
+            t = t_end[k - 1]
             points += [(t, levels[k - 1] * vdd), (t + EDGE, levels[k] * vdd)]
     return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
 
 
-def core_deck(header, netlist, vdd, patterns, outfile):
-    """The whole core, one 19-bit pattern (D_0..D_18) held for PERIOD each.
+def core_deck(header, netlist, vdd, patterns, holds, outfile):
+    """The whole core, each 19-bit pattern (D_0..D_18) held for its time in holds.
 
     CLK is held low through 50 Ohm, so the drivers' latches are transparent and each pattern settles to
     the static state that it latches; D comes through 1 kOhm (a logic output's resistance) with 100 ps
     edges. (A DC sweep would be the plain way, but the kit's rppd model stops Newton's method from
     following the sweep, and each point falls back to gmin stepping, several times slower.)"""
     steps = len(patterns)
-    stop = T0 + steps * PERIOD
+    t_end = ends(holds)
+    stop = t_end[-1]
     lines = [f"* inl: static sweep of {steps} patterns (written by measure/inl_bench.py)",
              f".include {header}", f".include {netlist}", f".include {ROOT}/ip/dac_core.spice",
              f".include {os.path.expandvars(STDCELLS)}",
@@ -87,7 +99,7 @@ def core_deck(header, netlist, vdd, patterns, outfile):
              "* clock held low through 50 Ohm: the drivers' latches are transparent",
              "vclk clks 0 0", "rclk clks clk 50"]
     for bit in range(19):
-        lines += [f"vd{bit} ds{bit} 0 pwl({pwl([p[bit] for p in patterns], vdd)})", f"rd{bit} ds{bit} d_{bit} 1k"]
+        lines += [f"vd{bit} ds{bit} 0 pwl({pwl([p[bit] for p in patterns], vdd, t_end)})", f"rd{bit} ds{bit} d_{bit} 1k"]
     lines += ["* DIS, MUXEN and OSCEN held low through the logic's source resistance", "vlo lo 0 0"]
     lines += [f"rdis{i} lo dis_{i} 1k" for i in range(HALF)] + [f"rmux{i} lo muxen_{i} 1k" for i in range(HALF)]
     lines += ["roscen lo oscen 1k"]
@@ -103,10 +115,10 @@ def core_deck(header, netlist, vdd, patterns, outfile):
     return "\n".join(lines) + "\n"
 
 
-def sample(wave_file, steps, vdd):
+def sample(wave_file, holds, vdd):
     """(I into IOUTP, I into IOUTN) of each pattern, read SAMPLE_BEFORE before the next one starts."""
     w = waves.read_wrdata(wave_file)
-    when = T0 + np.arange(steps) * PERIOD - SAMPLE_BEFORE
+    when = ends(holds) - SAMPLE_BEFORE
     ip = (vdd - waves.value_at(w["scale"], w["v(ioutp)"], when)) / RLOAD
     iN = (vdd - waves.value_at(w["scale"], w["v(ioutn)"], when)) / RLOAD
     return ip, iN
@@ -170,8 +182,9 @@ def main():
     # 1. cells one at a time, all off, then the natural sweep
     singles = [[int(j == k) for j in range(19)] for k in range(19)] + [[0] * 19]
     natural = [code_pattern(code, positions(NATURAL)) for code in range(256)]
-    ngspice(core_deck(header, netlist, vdd, singles + natural, "core1.txt"), "core1", folder)
-    ip, iN = sample(folder / "core1.txt", len(singles) + 256, vdd)
+    holds = [HOLD_SINGLE] * len(singles) + [PERIOD] * 256
+    ngspice(core_deck(header, netlist, vdd, singles + natural, holds, "core1.txt"), "core1", folder)
+    ip, iN = sample(folder / "core1.txt", holds, vdd)
     cells = ip[:19] - ip[19]
     half = cells[:HALF]
     raw = (ip - iN)[20:]
@@ -192,8 +205,8 @@ def main():
     # 5. the sorted sweep, with the singles again
     place = positions(order)
     sorted_codes = [code_pattern(c, place) for c in range(256)]
-    ngspice(core_deck(header, netlist, vdd, singles + sorted_codes, "core2.txt"), "core2", folder)
-    ip2, in2 = sample(folder / "core2.txt", len(singles) + 256, vdd)
+    ngspice(core_deck(header, netlist, vdd, singles + sorted_codes, holds, "core2.txt"), "core2", folder)
+    ip2, in2 = sample(folder / "core2.txt", holds, vdd)
     if np.max(np.abs(ip2[:20] - ip[:20])) > 1e-4 * np.max(np.abs(ip[:20])):
         raise BenchError("the two sweeps' single-cell currents differ: they did not simulate the same circuit")
     cal = (ip2 - in2)[20:]

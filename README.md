@@ -61,6 +61,11 @@ count-versus-current sensitivity S of 0.75 to 0.92, and the measured cell's cd -
 the full scale is 4.05 and 4.03 mA. The whole run is long: `top` takes about 35 minutes a corner and `inl`
 about 12 minutes a run, so CI takes about an hour on 8 cores, over its 30-minute aim.
 
+After that run the `inl` bench holds each single-cell pattern 60 ns instead of 10 ns, so that the order rests
+on settled currents (`doc/failures.rst`). Run again at tt alone (`signoff sim signoff/bucket_pair.toml inl
+--corner tt --samples 2`, 2026-12-22), seeds 1 and 2 give inl_cal 0.222 and 0.149 LSB, dnl_cal 0.224 and
+0.150 LSB, inl_raw 0.313 and 0.251 LSB; the other corners and seeds have not been run with this change.
+
 ## Use
 
 The main job, the whole DAC on transistors with the logic in Icarus through d_cosim at the typical corner
