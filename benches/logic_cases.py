@@ -1,20 +1,3 @@
-"""Two review cases of the logic, run in Icarus on bp_top (benches/logic_cases_tb.sv).
-
-    python3 benches/logic_cases.py [WORKDIR]
-
-Prints exactly two figures:
-  partial_m_err = N   review case 1 (partial calibration reuses the stored M): windows counted over
-                      another M than the stored one (or the probe's), counts off their window, and
-                      each other failed check of the case (a refused run that ran, a changed M, ...).
-  b2b_order_err = N   review case 2 (count-port writes one a clock, then a partial run): pair
-                      positions of the LUT that differ from measure.sort3s on the 14 counts read
-                      back through the port, over three runs (12 writes and M, then CAL_N = 2; 13
-                      writes, then CAL_N = 1; a count rewritten while its current is being
-                      divided, then CAL_N = 2), plus each failed check of the case.
-The counts of the writes are tests/cases/logic_b2b_counts.txt. Anything that cannot compile, run or
-be parsed exits non-zero, with no figure printed for it.
-"""
-
 import subprocess
 import sys
 import tempfile
@@ -28,15 +11,17 @@ from measure import sort3s  # noqa: E402
 RTL = ["bp_div.sv", "bp_sort3s.sv", "bp_meas.sv", "bp_cal.sv", "bp_lut.sv", "bp_top.sv"]
 TB = ROOT / "benches" / "logic_cases_tb.sv"
 B2B_COUNTS = ROOT / "tests" / "cases" / "logic_b2b_counts.txt"
+USAGE = "usage: python3 benches/logic_cases.py [WORKDIR]"
 
 
 class CaseError(RuntimeError):
     """A case that could not be compiled, run or read."""
 
 
-def compile_tb(workdir):
+# ICARUS
+def compile_tb(workdir, testbench=None):
     vvp = Path(workdir) / "logic_cases.vvp"
-    sources = [str(TB)] + [str(ROOT / "rtl" / name) for name in RTL]
+    sources = [str(testbench or TB)] + [str(ROOT / "rtl" / name) for name in RTL]
     run = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources], capture_output=True, text=True)
     if run.returncode != 0 or not vvp.is_file():
         raise CaseError(f"iverilog failed ({run.returncode}):\n{run.stdout}{run.stderr}")
@@ -44,15 +29,24 @@ def compile_tb(workdir):
 
 
 def run_case(vvp, case, *plusargs):
-    """{name: value string} of the case's "name = value" lines; "check:" lines go to stderr."""
     run = subprocess.run(["vvp", "-n", str(vvp), f"+case={case}", *plusargs], capture_output=True,
                          text=True, timeout=300)
     if run.returncode != 0 or run.stderr.strip():
         raise CaseError(f"case {case}: vvp failed ({run.returncode}):\n{run.stdout}{run.stderr}")
+    return parse(run.stdout, case)
+
+
+# OUTPUT OF A CASE
+def parse(text, case):
+    """{name: value string} of the "name = value" lines. "check:" lines go to stderr."""
     found = {}
-    for line in run.stdout.splitlines():
+    finished = False
+    for line in text.splitlines():
         line = line.strip()
-        if not line or "$finish called at" in line:
+        if not line:
+            continue
+        if "$finish called at" in line:
+            finished = True
             continue
         if line.startswith("ERROR"):
             raise CaseError(f"case {case}: {line}")
@@ -60,78 +54,100 @@ def run_case(vvp, case, *plusargs):
             print(f"{case}: {line}", file=sys.stderr)
             continue
         name, sep, value = line.partition(" = ")
-        if not sep or name in found:
+        if not sep or not name or name in found:
             raise CaseError(f"case {case}: unparsed line {line!r}")
         found[name] = value
+    if not finished:
+        raise CaseError(f"case {case}: the testbench did not reach $finish")
     return found
 
 
 def number(found, name, case):
+    """A count the testbench printed: a whole number, never negative."""
     try:
-        return int(found[name])
+        value = found[name]
     except KeyError:
         raise CaseError(f"case {case}: no {name} line") from None
-    except ValueError:
-        raise CaseError(f"case {case}: {name} is {found[name]!r}, not an integer") from None
+    if not value.isdigit():
+        raise CaseError(f"case {case}: {name} is {value!r}, not a count")
+    return int(value)
 
 
+# B2B FIGURE
 def pairs_from_masks(words):
-    """The seven pairs, in order, that the eight LUT entries hold (as sets)."""
-    masks = [int(w, 16) for w in words]
-    if len(masks) != 8 or masks[0] != 0:
-        raise CaseError(f"LUT read-back {words} is not eight entries starting at 0")
+    """The seven pairs, in switching order, that the eight LUT entries hold."""
+    try:
+        masks = [int(word, 16) for word in words]
+    except ValueError:
+        raise CaseError(f"LUT read-back {words} is not hexadecimal") from None
+    if len(masks) != 8 or masks[0] != 0 or any(not 0 <= m < 1 << 14 for m in masks):
+        raise CaseError(f"LUT read-back {words} is not eight 14-bit entries starting at 0")
     pairs = []
     for k in range(7):
-        new = masks[k + 1] & ~masks[k]
-        if masks[k] & ~masks[k + 1]:
-            new = -1
-        pairs.append(frozenset(n for n in range(14) if new > 0 and new >> n & 1))
+        # An entry that drops a cell of the one before it holds no pair.
+        new = 0 if masks[k] & ~masks[k + 1] else masks[k + 1] & ~masks[k]
+        pairs.append(frozenset(n for n in range(14) if new >> n & 1))
     return pairs
+
+
+def order_errors(counts, words):
+    """LUT pair positions that differ from the 3S-CS reference on the same 14 counts."""
+    reference = [frozenset(pair) for pair in sort3s.order(counts)]
+    got = pairs_from_masks(words)
+    bad = sum(1 for g, r in zip(got, reference) if g != r)
+    if bad:
+        print(f"LUT pairs {[sorted(g) for g in got]}, reference {[sorted(r) for r in reference]}",
+              file=sys.stderr)
+    return bad
 
 
 def b2b_errors(found):
     errors = 0
     for tag in ("b2b_a", "b2b_b", "b2b_c"):
         try:
-            counts = [int(w) for w in found[f"{tag}_counts"].split()]
+            counts = [int(word) for word in found[f"{tag}_counts"].split()]
             words = found[f"{tag}_masks"].split()
         except (KeyError, ValueError):
             raise CaseError(f"case b2b: {tag} counts or masks missing or garbled") from None
-        reference = [frozenset(p) for p in sort3s.order(counts)]
-        got = pairs_from_masks(words)
-        bad = sum(1 for g, r in zip(got, reference) if g != r)
-        if bad:
-            print(f"b2b: {tag}: LUT pairs {[sorted(g) for g in got]}, reference "
-                  f"{[sorted(r) for r in reference]}", file=sys.stderr)
-        errors += bad
-    return errors
+        errors += order_errors(counts, words)
+    return errors + number(found, "b2b_fail", "b2b")
 
 
-def main(argv):
+def read_b2b_counts(path):
+    words = []
+    for line in Path(path).read_text().splitlines():
+        words += line.split("#", 1)[0].split()
+    if len(words) != 13 or not all(word.isdigit() for word in words):
+        raise CaseError(f"{path}: want 13 counts (cells 1..13)")
+    return [int(word) for word in words]
+
+
+# BENCH
+def figures(vvp, workdir):
+    plain = Path(workdir) / "b2b_counts.txt"
+    plain.write_text(" ".join(map(str, read_b2b_counts(B2B_COUNTS))) + "\n")
+    return {
+        "partial_m_err": number(run_case(vvp, "partial"), "partial_m_err", "partial"),
+        "b2b_order_err": b2b_errors(run_case(vvp, "b2b", f"+counts={plain}")),
+        "resort_err": number(run_case(vvp, "resort"), "resort_err", "resort"),
+        "m_on_start_err": number(run_case(vvp, "m_on_start"), "m_on_start_err", "m_on_start"),
+    }
+
+
+def main(argv, testbench=None):
     if len(argv) > 1:
-        print("usage: python3 benches/logic_cases.py [WORKDIR]", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     with tempfile.TemporaryDirectory() as tmp:
         workdir = Path(argv[0]) if argv else Path(tmp)
-        workdir.mkdir(parents=True, exist_ok=True)
         try:
-            vvp = compile_tb(workdir)
-            partial = run_case(vvp, "partial")
-            partial_err = number(partial, "partial_m_err", "partial")
-            words = []
-            for line in B2B_COUNTS.read_text().splitlines():
-                words += line.split("#", 1)[0].split()
-            if len(words) != 13 or not all(w.isdigit() for w in words):
-                raise CaseError(f"{B2B_COUNTS}: want 13 counts (cells 1..13)")
-            plain = workdir / "b2b_counts.txt"
-            plain.write_text(" ".join(words) + "\n")
-            b2b = run_case(vvp, "b2b", f"+counts={plain}")
-            b2b_err = b2b_errors(b2b) + number(b2b, "b2b_fail", "b2b")
+            workdir.mkdir(parents=True, exist_ok=True)
+            found = figures(compile_tb(workdir, testbench), workdir)
         except (CaseError, sort3s.SortError, OSError, subprocess.SubprocessError) as error:
             print(f"logic_cases: {error}", file=sys.stderr)
             return 1
-    print(f"partial_m_err = {partial_err}")
-    print(f"b2b_order_err = {b2b_err}")
+    for name, value in found.items():
+        print(f"{name} = {value}")
     return 0
 
 

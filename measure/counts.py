@@ -1,9 +1,9 @@
 """The count that bp_meas must give, from the analog edge times (design review R8), and M.
 
-bp_meas (its header says exactly which edges a count spans) samples OSC on both CLK edges. In each
+bp_meas (the logic notes, section "Window", say exactly which edges a count spans) samples OSC on both CLK edges. In each
 domain (rising CLK edges, falling CLK edges):
 - the domain's arm edge is the CLK edge of that domain at which its arm flop is set: for the rising
-  domain the rising edge WAIT (32) rising edges after the one that launched DIS_i, MUXEN_i and
+  domain the rising edge WAIT rising edges after the one that launched DIS_i, MUXEN_i and
   OSCEN; for the falling domain the first falling edge after that;
 - the OSC rising crossings after the arm edge are numbered T1, T2, ...; T1 starts the dropped
   period, T2 starts the count, T(M+2) ends it;
@@ -21,7 +21,7 @@ from measure import waves
 
 M0 = 8          # probe periods
 M_MAX = 127
-WAIT = 32       # bp_cal's settling wait, rising CLK edges
+WAIT = 12       # bp_cal's settling wait, rising CLK edges (its parameter WAIT)
 
 
 class CountError(ValueError):

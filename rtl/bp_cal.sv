@@ -1,42 +1,8 @@
-// bp_cal: the calibration sequence and the count file.
-//
-// Count file: 14 counts of 11 bits (cnt[0..13]) and M (7 bits), all cleared by reset. The count port
-// addresses them: CNT_ADDR 0..13 the counts, 14 M (CNT_WDATA[6:0]), 15 reads 0. CNT_RDATA is the
-// addressed entry, registered (one cycle). Writes (CNT_WE high at a rising CLK edge) are taken in
-// IDLE only; a write during a run is dropped. A written or measured count marks its current stale
-// (cnt_new to bp_sort3s).
-//
-// CAL_START passes a two-flop synchroniser and is taken on its rising edge in IDLE; an edge during a
-// run is ignored. An accepted CAL_START clears CAL_DONE and CAL_ERR and latches CAL_N:
-// - CAL_N outside 1..14: CAL_ERR at once (the run does not start).
-// - CAL_N = 14: the probe measures cell 0 over 8 periods (c0); M = floor(8 * N_TARGET / c0),
-//   clamped to 1..127, is written to the count file's M and used for every cell of the run.
-// - CAL_N = 1..13: no probe; the stored M is used. A stored M of 0 (none stored): CAL_ERR at once.
-//   The counts kept in the file (cells CAL_N..13) were taken, or written, over that same M, so the
-//   run never mixes windows of different lengths. Retained counts are valid only at the supply and
-//   temperature at which they were taken: after either moves, run a full calibration (CAL_N = 14).
-// For each cell i = 0..CAL_N-1 (after the probe): one cycle with DIS, MUXEN all low (break before
-// make), then DIS_i, MUXEN_i and OSCEN high at one rising edge; WAIT rising edges later `arm` rises
-// (bp_meas's window starts there); when bp_meas is done the count is stored as cnt[i] and arm falls.
-// After the last cell DIS, MUXEN and OSCEN fall, and bp_sort3s sorts all 14 counts (stage 1); the 14
-// counts are checked, one a cycle, against the median (the mean of the 7th and 8th smallest, from
-// stage 1), while the sort goes on; when it ends and no check failed, the LUT is written and
-// CAL_DONE rises at the same edge.
-// Errors: CAL_ERR, the LUT keeps what it held; the run goes to IDLE.
-// - no OSC rise for 256 cycles in a window (bp_meas tmo);
-// - a count past 2047 (bp_meas ovf), or a count of 0;
-// - any of the 14 counts c outside +-20 % of the median med = (c7 + c8) / 2 (c7, c8 the 7th and 8th
-//   smallest): the check |2c - (c7 + c8)| * 5 <= c7 + c8 is |c - med| * 5 <= med, exactly;
-// - CAL_N out of range, or CAL_N < 14 with no M stored.
-// If a full run fails after its new M was written but before all 14 counts were stored under it,
-// M is cleared to 0, so that no later partial run can mix the two windows.
-// Every exit (done, error, reset) passes through IDLE, where DIS, MUXEN and OSCEN are low and `run`
-// (D forced to 0 by bp_lut, so unmeasured cells steer to IOUTN) is low.
-// N_TARGET is read when the probe ends; hold it steady during a run.
+// Calibration sequence, count file and count port of the Bucket-Pair logic.
 `timescale 1ns / 1ps
 
 module bp_cal #(
-    parameter int WAIT = 32   // settling wait in CLK cycles, at most 100 (0.4 us at 250 MHz)
+    parameter int WAIT = 12   // mux and ring settle in about 15 ns (osc bench); 48 ns leaves 3x that
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -52,6 +18,7 @@ module bp_cal #(
     output logic              cal_done,
     output logic              cal_err,
     output logic              run,
+
     // bp_meas
     output logic              arm,
     output logic [6:0]        periods,
@@ -62,6 +29,7 @@ module bp_cal #(
     input  logic [11:0]       ms_count,
     input  logic              ms_ovf,
     input  logic              ms_tmo,
+
     // bp_sort3s
     output logic [13:0][10:0] counts,
     output logic [13:0]       cnt_new,
@@ -70,6 +38,7 @@ module bp_cal #(
     input  logic              s1_done,
     input  logic [11:0]       med2,
     input  logic              sort_done,
+
     // bp_lut
     output logic              lut_we
 );
@@ -84,11 +53,12 @@ module bp_cal #(
 
     logic [2:0]  cs;          // CAL_START synchroniser and edge detector
     logic        start_edge;
-    logic [6:0]  m_reg;       // stored M (count file, address 14)
-    logic [3:0]  ncell;       // CAL_N latched
-    logic [3:0]  mcell;       // cell being measured
-    logic        probe;       // this window is the probe
-    logic        mixed;       // new M written, not all 14 counts stored under it yet
+    logic [6:0]  m_reg;       // count file address 14
+    logic [6:0]  m_now;
+    logic [3:0]  ncell;       // CAL_N of the run
+    logic [3:0]  mcell;
+    logic        probe;
+    logic        mixed;       // new M stored, not all 14 counts taken over it yet
     logic [6:0]  wcnt;
     logic [3:0]  chk;
     logic        chk_bad;
@@ -96,7 +66,12 @@ module bp_cal #(
 
     assign start_edge = cs[1] && !cs[2];
 
-    // One count's check against the median: |2c - med2| * 5 <= med2, and c != 0.
+    // Take M from a port write on the start edge itself, for the zero test and the windows, so that
+    // a run never counts over the M that the same edge replaces.
+    assign m_now = (cnt_we && cnt_addr == 4'd14) ? cnt_wdata[6:0] : m_reg;
+
+    // MEDIAN CHECK
+    // |2c - med2| * 5 <= med2 is |c - median| <= median / 5 exactly, and a zero count fails.
     logic [10:0] cc;
     logic [12:0] dev2;
     logic [15:0] dev5;
@@ -109,7 +84,7 @@ module bp_cal #(
         c_bad = (cc == 11'd0) || (dev5 > {4'b0000, med2});
     end
 
-    // A run fails: timeout, overflow or zero count in a window, a count off the median, or a lost state.
+    // RUN FAILURE
     logic fail;
     always_comb begin
         case (st)
@@ -120,6 +95,7 @@ module bp_cal #(
         endcase
     end
 
+    // CAL_START SYNCHRONISER AND COUNT PORT READ
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) cs <= '0;
         else        cs <= {cs[1:0], cal_start};
@@ -132,6 +108,7 @@ module bp_cal #(
         else cnt_rdata <= '0;
     end
 
+    // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st         <= C_IDLE;
@@ -167,6 +144,7 @@ module bp_cal #(
             if (sort_done) sorted <= 1'b1;
 
             case (st)
+                // port writes in IDLE only
                 C_IDLE: begin
                     if (cnt_we && cnt_addr < 4'd14) begin
                         counts[cnt_addr]  <= cnt_wdata;
@@ -177,13 +155,13 @@ module bp_cal #(
                     if (start_edge) begin
                         cal_done <= 1'b0;
                         cal_err  <= 1'b0;
-                        if (cal_n == 4'd0 || cal_n > 4'd14 || (cal_n != 4'd14 && m_reg == 7'd0)) begin
+                        if (cal_n == 4'd0 || cal_n > 4'd14 || (cal_n != 4'd14 && m_now == 7'd0)) begin
                             cal_err <= 1'b1;
                         end else begin
                             ncell   <= cal_n;
                             mcell   <= '0;
                             probe   <= (cal_n == 4'd14);
-                            periods <= (cal_n == 4'd14) ? 7'd8 : m_reg;
+                            periods <= (cal_n == 4'd14) ? 7'd8 : m_now;
                             mixed   <= 1'b0;
                             run     <= 1'b1;
                             st      <= C_GAP;
@@ -191,12 +169,13 @@ module bp_cal #(
                     end
                 end
 
+                // DIS and MUXEN were all low for one cycle: break before make.
                 C_GAP: begin
                     dis[mcell]   <= 1'b1;
                     muxen[mcell] <= 1'b1;
-                    oscen       <= 1'b1;
-                    wcnt        <= '0;
-                    st          <= C_WAIT;
+                    oscen        <= 1'b1;
+                    wcnt         <= '0;
+                    st           <= C_WAIT;
                 end
 
                 C_WAIT: begin
@@ -226,7 +205,7 @@ module bp_cal #(
                                 st         <= C_SORT1;
                             end else begin
                                 mcell <= mcell + 1'b1;
-                                st   <= C_GAP;
+                                st    <= C_GAP;
                             end
                         end
                     end
@@ -240,7 +219,9 @@ module bp_cal #(
                     st      <= C_GAP;
                 end
 
-                C_SORT1: if (s1_done) begin
+                // Wait until sort_start has fallen: until the sort takes the start, s1_done still
+                // holds the flag of the previous sort, whose median is stale.
+                C_SORT1: if (s1_done && !sort_start) begin
                     chk     <= '0;
                     chk_bad <= 1'b0;
                     st      <= C_CHECK;
@@ -262,6 +243,8 @@ module bp_cal #(
                 default: ;
             endcase
 
+            // Clear M when a full run fails after its probe, so that no partial run can mix
+            // windows over two values of M.
             if (fail) begin
                 cal_err    <= 1'b1;
                 run        <= 1'b0;

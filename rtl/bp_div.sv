@@ -1,12 +1,4 @@
-// bp_div: unsigned restoring divider, two quotient bits a cycle.
-//
-// start (one cycle, while idle) takes num and den; ceil(NW/2) cycles later done is high for one cycle
-// and quo holds floor(num / den) until the next start. A zero den gives a quotient of all ones.
-// Each cycle shifts two numerator bits into the remainder, one after the other, subtracting the
-// divisor after each where it fits (two restoring steps in series: two DW+1-bit compares and
-// subtracts a cycle); an odd NW ends with one step.
-// Used for the currents i = 2^22 / c (NW = 23, DW = 11: 12 cycles, bp_sort3s) and for the
-// probe's M = floor(8 * N_TARGET / c0) (NW = 14, DW = 11: 7 cycles, bp_meas).
+// Unsigned restoring divider, two quotient bits a cycle.
 `timescale 1ns / 1ps
 
 module bp_div #(
@@ -30,7 +22,7 @@ module bp_div #(
     logic [DW:0]   trial;
     logic          take;
 
-    // Two restoring steps: the first on (rem, quo), the second on its result.
+    // two restoring steps in series
     logic [DW:0]   trial2;
     logic          take2;
     logic [DW-1:0] rem1;
@@ -62,7 +54,7 @@ module bp_div #(
                     busy <= 1'b1;
                 end
             end else if (left == CW'(1)) begin
-                // Odd NW: the last bit alone.
+                // odd NW, last bit alone
                 rem  <= rem1;
                 quo  <= quo1;
                 left <= '0;

@@ -1,15 +1,4 @@
-// bp_lut: the switching-order look-up table and the D register.
-//
-// Eight entries of 14 bits: entry k (k = 0..7) is the mask of the cells of the first k pairs of the
-// order (bit n = half cell n); entry 0 is always 0 and is not stored. After reset the order is
-// natural, (0,1), (2,3), ... (12,13): entry k = 2^(2k) - 1. `we` (one cycle) writes all seven stored
-// entries from the order ord_a/ord_b of bp_sort3s.
-// D[13:0] = LUT[CODE[7:5]] and D[18:14] = CODE[4:0] (D[14] the 1-LSB cell, D[18] the 16-LSB cell),
-// both registered on the rising CLK edge; while `run` is high (a calibration runs) D is 0, so every
-// cell not being measured steers to IOUTN.
-// The CODE -> LUT -> D path has its own always blocks: its only inputs from the calibration
-// registers are the LUT write (we, ord_a, ord_b) and `run`, which hold still outside calibration,
-// so the calibration registers' clock can be gated there.
+// Switching-order LUT and the CODE to D register.
 `timescale 1ns / 1ps
 
 module bp_lut (
@@ -26,7 +15,7 @@ module bp_lut (
     logic [7:1][13:0] wr;
     logic [13:0]      sel;
 
-    // Masks of the new order: entry k holds the cells of pairs 0..k-1.
+    // masks of the new order
     always_comb begin
         logic [13:0] acc;
         acc = '0;
@@ -36,6 +25,7 @@ module bp_lut (
         end
     end
 
+    // natural order after reset
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int k = 1; k < 8; k++) lut[k] <= 14'((1 << (2 * k)) - 1);
@@ -44,6 +34,7 @@ module bp_lut (
         end
     end
 
+    // D register, zero during a run
     assign sel = (code[7:5] == 3'd0) ? 14'd0 : lut[code[7:5]];
 
     always_ff @(posedge clk or negedge rst_n) begin

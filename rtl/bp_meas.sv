@@ -1,30 +1,4 @@
-// bp_meas: counts one oscillator window in half reference periods, and computes M from the probe.
-//
-// OSC is sampled by two synchronisers, one on the rising CLK edge (the rising domain) and one on the
-// falling CLK edge (the falling domain); each is two flops and an edge detector, and each domain
-// counts its own CLK edges. The count is the sum of the two, in half reference periods (2 ns at
-// 250 MHz): c = cnt_r + cnt_f.
-//
-// Exactly which edges a count spans, in each domain (measure/counts.py reproduces this):
-// - The rising domain's arm is bp_cal's `arm` flop; it is set at one rising CLK edge, A_r (WAIT
-//   rising edges after the edge at which DIS_i, MUXEN_i and OSCEN rise). The falling domain's arm
-//   flop takes `arm` at the first falling CLK edge after A_r; call that edge A_f.
-// - An OSC rising crossing belongs to a domain when it comes after that domain's arm edge; number
-//   them T1, T2, ... from the first after the arm edge (an OSC rise is sampled high by the first edge
-//   of the domain after its crossing).
-// - T1 starts the dropped period; T2 starts the count; T(M+2) ends it.
-// - The domain's count is the number of its own CLK edges e with T2 < e <= T(M+2): rising CLK edges
-//   for the rising domain, falling CLK edges for the falling domain. (Each rise is acted on two
-//   edges after the edge that first samples it high; the latency is the same at both ends of the
-//   window, so it cancels.)
-// A domain's counter saturates at 2047; ovf is high when the sum passes 2047 (the count does not fit
-// the count file). tmo is high once 256 rising CLK edges have passed while armed with no OSC rise
-// seen by a domain that has not finished. done is high when both domains have counted M periods;
-// count, ovf and done hold until arm falls, which clears both domains (bp_cal keeps arm low for more
-// than a cycle between windows).
-//
-// Probe: mcalc (one cycle, with done high) computes M = floor(8 * n_target / count), clamped to
-// 1..127, in 7 cycles (bp_div); m_done is high for one cycle with m_val.
+// Oscillator window counter and the probe's M.
 `timescale 1ns / 1ps
 
 module bp_meas (
@@ -44,7 +18,7 @@ module bp_meas (
 );
     typedef enum logic [1:0] {W_DROP, W_START, W_COUNT, W_DONE} wst_t;
 
-    // ---------------------------------------------------------------- rising domain
+    // RISING DOMAIN
     logic        r1, r2, r3;       // synchroniser and edge detector
     logic        ar1, ar2;         // arm, delayed to line up with the detector
     logic        ev_r;
@@ -52,7 +26,7 @@ module bp_meas (
     logic [6:0]  per_r;
     logic [10:0] cnt_r;
 
-    assign ev_r = r2 && !r3 && ar2;   // a rise sampled after A_r
+    assign ev_r = r2 && !r3 && ar2;   // a rise sampled after the arm edge
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -64,6 +38,7 @@ module bp_meas (
         end
     end
 
+    // drop one period, then count M
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st_r  <= W_DROP;
@@ -93,15 +68,15 @@ module bp_meas (
         end
     end
 
-    // ---------------------------------------------------------------- falling domain
+    // FALLING DOMAIN
     logic        f1, f2, f3;
-    logic        af0, af1, af2;    // af0 is the falling domain's arm flop (set at A_f)
+    logic        af0, af1, af2;    // af0 is the falling domain's arm flop
     logic        ev_f, ev_f_q;
     wst_t        st_f;
     logic [6:0]  per_f;
     logic [10:0] cnt_f;
 
-    assign ev_f = f2 && !f3 && af2;   // a rise sampled after A_f
+    assign ev_f = f2 && !f3 && af2;   // a rise sampled after the arm edge
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -144,9 +119,10 @@ module bp_meas (
         end
     end
 
-    // ---------------------------------------------------------------- result, timeout (rising domain)
+    // RESULT AND TIMEOUT
     logic [8:0] idle;
 
+    // Each domain counts its own CLK edges, so the sum is in half reference periods.
     assign done  = (st_r == W_DONE) && (st_f == W_DONE);
     assign count = {1'b0, cnt_r} + {1'b0, cnt_f};
     assign ovf   = count > 12'd2047;
@@ -167,7 +143,7 @@ module bp_meas (
         end
     end
 
-    // ---------------------------------------------------------------- M from the probe
+    // M FROM THE PROBE
     logic [13:0] mq;
     logic        mdv_done;
 

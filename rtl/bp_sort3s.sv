@@ -1,31 +1,4 @@
-// bp_sort3s: the currents of the 14 half cells and the three-stage sort (3S-CS) of the plan,
-// section 4, in integers. measure/sort3s.py is the reference and has the same tie rules.
-//
-// Currents. cur[k] = floor(2^22 / counts[k]) from one sequential divider (bp_div, 12 cycles a
-// current). Each count has a "current stale" flag, set when cnt_new[k] is high (a count-port write
-// or a new measurement stored). In the background, whenever the divider is idle and a flag is set,
-// the divider takes the lowest stale index; when it ends, cur[k] is written and the flag cleared,
-// unless count k changed meanwhile (the flag then stays set and k is divided again). So any number
-// of writes, one a clock, leaves no stale current behind.
-//
-// Sort, started by start (one cycle), ended early by abort:
-// - Stage 1 (counts only, 14 cycles): odd-even transposition of (count, cell) into descending
-//   count, equal counts lower cell first. For counts 1..2047 different counts give different
-//   currents, so this is ascending current, ties lower cell index first. Rank j is paired with rank
-//   13 - j: pair j = (cell of rank j, cell of rank 13 - j). Then s1_done is high and med2 is the sum
-//   of the 7th and 8th largest counts, which are the 7th and 8th smallest (twice the median of 14).
-// - Waits until no current is stale (and none is being divided).
-// - Stage 2 (7 + 7 cycles): s_j = cur[a_j] + cur[b_j], one pair a cycle; odd-even transposition of
-//   (s_j, j) into ascending sum, equal sums lower stage-1 rank j first. Group m (m = 0..2) is
-//   {stage-2 rank m (its smaller pair), stage-2 rank 6 - m (its larger)}; stage-2 rank 3 is S.
-// - Stage 3 (5 cycles): group sums; groups ranked ascending by sum, equal sums: the group whose
-//   lower stage-1 rank (the smaller j of its two pairs) is lower comes first; G1 <= G2 <= G3.
-//   Order G1, G3, S, G2; before each group r = 7 * (placed sum) - k * T (T the sum of all 7,
-//   k pairs placed): the smaller pair first when r > 0, else the larger. G1 (r = 0): larger first;
-//   G3: r = 7 * g(G1) - 2 * T; G2: r = 7 * (T - g(G2)) - 5 * T = 2 * T - 7 * g(G2).
-// Then done is high for one cycle and ord_a[p], ord_b[p] (p = 0..6, switching order) hold the
-// pair (a is the cell of the smaller current) until the next start.
-// From start with every current fresh to done: 14 + 1 + 7 + 7 + 5 + 1 = 35 cycles.
+// Cell currents and the three-stage current-source sort (3S-CS).
 `timescale 1ns / 1ps
 
 module bp_sort3s (
@@ -35,7 +8,7 @@ module bp_sort3s (
     input  logic [13:0]       cnt_new,   // count k changed this cycle: its current is stale
     input  logic              start,
     input  logic              abort,
-    output logic              s1_done,   // stage 1 done since the last start; med2 valid
+    output logic              s1_done,   // med2 valid; falls one edge after start
     output logic [11:0]       med2,
     output logic              busy,
     output logic              done,
@@ -45,7 +18,7 @@ module bp_sort3s (
 );
     localparam logic [22:0] NUM = 23'd1 << 22;
 
-    // ---------------------------------------------------------------- current file
+    // CURRENT FILE
     logic [13:0][22:0] cur;
     logic [13:0]       stale;
     logic              dv_run, dv_fresh, dv_done, dv_busy;
@@ -63,7 +36,8 @@ module bp_sort3s (
     assign dv_pick = lowest(stale);
     assign dv_go   = !dv_run && (stale != 14'd0);
 
-    // The division that ends now is kept only if its count did not change while it ran.
+    // Keep a quotient only if its count did not change while it was divided.
+    // Otherwise the flag stays set and the count is divided again.
     logic        dv_keep;
     logic [13:0] clr;
     assign dv_keep = dv_run && dv_done && dv_fresh && !cnt_new[dv_idx];
@@ -99,7 +73,7 @@ module bp_sort3s (
 
     assign stale_any = dv_run || (stale != 14'd0);
 
-    // ---------------------------------------------------------------- sort
+    // SORT
     typedef enum logic [3:0] {
         S_IDLE, S_ST1, S_FRESH, S_SUM, S_ST2, S_GSUM, S_RANK, S_MUL, S_CMP, S_OUT
     } state_t;
@@ -126,7 +100,7 @@ module bp_sort3s (
         min3 = (a < b) ? a : b;
     endfunction
 
-    // Stage 3: which group is smaller, and the stage-2 rank at each switching position.
+    // stage 3 comparisons and order
     logic            l01, l02, l12;
     logic [6:0][2:0] r2;
     assign l01 = glt(gs[0], gk[0], gs[1], gk[1]);
@@ -184,7 +158,7 @@ module bp_sort3s (
                         st      <= S_ST1;
                     end
 
-                    // Stage 1: phase `step` compares (p, p+1) for p of the step's parity.
+                    // stage 1, one transposition phase a cycle
                     S_ST1: begin
                         for (int p = 0; p < 13; p++) begin
                             if ((p % 2) == int'(step[0])) begin
@@ -208,7 +182,7 @@ module bp_sort3s (
                         st   <= S_SUM;
                     end
 
-                    // Stage 2a: one pair sum a cycle.
+                    // stage 2, one pair sum a cycle
                     S_SUM: begin
                         sv[step[2:0]] <= {1'b0, cur[ai[step[2:0]]]} + {1'b0, cur[ai[4'd13 - step]]};
                         sj[step[2:0]] <= step[2:0];
@@ -219,7 +193,7 @@ module bp_sort3s (
                         end
                     end
 
-                    // Stage 2b: odd-even transposition of the seven sums, 7 phases.
+                    // stage 2, seven transposition phases
                     S_ST2: begin
                         for (int p = 0; p < 6; p++) begin
                             if ((p % 2) == int'(step[0])) begin
@@ -235,7 +209,7 @@ module bp_sort3s (
                         if (step == 4'd6) st <= S_GSUM;
                     end
 
-                    // Stage 3.
+                    // stage 3
                     S_GSUM: begin
                         for (int m = 0; m < 3; m++) begin
                             gs[m] <= {1'b0, sv[m]} + {1'b0, sv[6-m]};
@@ -246,7 +220,7 @@ module bp_sort3s (
 
                     S_RANK: begin
                         tot <= 26'(gs[0]) + 26'(gs[1]) + 26'(gs[2]) + 26'(sv[3]);
-                        // g1 smallest, g3 largest, g2 between.
+                        // g1 smallest, g3 largest
                         if (l01 && l02)       g1 <= 2'd0;
                         else if (!l01 && l12) g1 <= 2'd1;
                         else                  g1 <= 2'd2;

@@ -1,17 +1,4 @@
-// bp_top: the Bucket-Pair logic. Everything launches on the rising CLK edge except bp_meas's
-// falling-edge synchroniser and counter.
-//
-// Hierarchy: bp_top
-//   u_cal  bp_cal     sequence, count file and count port, CAL_START synchroniser
-//   u_meas bp_meas    OSC synchronisers, window counters; u_mdiv bp_div (14 bits) for the probe's M
-//   u_sort bp_sort3s  currents (u_div bp_div, 23 bits, 12 cycles a current, background) and the three-stage sort
-//   u_lut  bp_lut     LUT and the CODE -> D register
-//
-// Reset: RST_N low clears every flop at once (asynchronous assert); its release passes a two-flop
-// synchroniser (synchronous release). After reset: natural order, counts and M cleared, DIS, MUXEN,
-// OSCEN, CAL_DONE, CAL_ERR low, D = 0 until the first rising edge after release.
-// Count port: CNT_ADDR 0..13 the counts, 14 M (CNT_WDATA[6:0]); CNT_RDATA registered, one cycle;
-// writes taken in IDLE only (not during a calibration run).
+// Bucket-Pair logic: measurement, calibration, 3S-CS sort and LUT decoder.
 `timescale 1ns / 1ps
 
 module bp_top (
@@ -33,6 +20,8 @@ module bp_top (
     output logic        CAL_ERR,
     output logic [10:0] CNT_RDATA
 );
+    // RESET SYNCHRONISER
+    // Reset is asserted at once and released two CLK edges later.
     logic [1:0] rsync;
     logic       rst_n;
 
@@ -42,6 +31,7 @@ module bp_top (
     end
     assign rst_n = rsync[1];
 
+    // BLOCKS
     logic              arm, mcalc, m_done, ms_done, ms_ovf, ms_tmo, run;
     logic [6:0]        periods, m_val;
     logic [11:0]       ms_count, med2;

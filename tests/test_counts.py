@@ -1,5 +1,8 @@
 """Tests of the expected count of bp_meas (measure/counts.py) on synthetic clocks and oscillators."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -61,7 +64,8 @@ def test_falling_arm_is_the_next_falling_edge():
 
 def test_arm_edge_is_wait_edges_after_the_launch():
     # DIS, MUXEN, OSCEN launched by the rising edge at 6 ns (seen at 6.3 ns after the buffers).
-    assert counts.arm_edge(RISE, 6.3) == 6.0 + 32 * 4.0
+    assert counts.arm_edge(RISE, 6.3) == 6.0 + counts.WAIT * 4.0
+    assert counts.arm_edge(RISE, 6.3, wait=32) == 6.0 + 32 * 4.0
     assert counts.arm_edge(RISE, 6.3, wait=2) == 14.0
 
 
@@ -107,3 +111,10 @@ def test_edges_from_sampled_waves():
     assert np.allclose(fall[:3], [4.0, 8.0, 12.0], atol=0.011)
     assert np.allclose(osc_rises[:2], [0.5, 25.5], atol=0.011)
     assert counts.expected_count(rise, fall, osc_rises, rise[2], 4) == 50
+
+
+def test_wait_is_the_logic_own():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "bp_cal.sv").read_text()
+    found = re.search(r"parameter\s+int\s+WAIT\s*=\s*(\d+)", text)
+    assert found, "bp_cal.sv declares no WAIT parameter"
+    assert int(found.group(1)) == counts.WAIT

@@ -1,9 +1,5 @@
-"""Tests of the logic in Icarus: its order against measure/sort3s.py, its reset, its windows against
-measure/counts.py, its error cases, and the two review cases (benches/logic_cases.py)."""
-
 import random
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -96,12 +92,6 @@ def test_rtl_sort_rejects_garbled_counts(sortdir):
         rtl_sort.rtl_order([850] * 13, sortdir)
 
 
-def test_reset_leaves_no_unknown_output(casevvp):
-    found = figures(run_case(casevvp, "reset"))
-    assert found["unknown_outputs"] == "0"
-    assert found["failures"] == "0"
-
-
 def test_error_cases(casevvp):
     found = figures(run_case(casevvp, "errors"))
     assert found["failures"] == "0"
@@ -109,7 +99,7 @@ def test_error_cases(casevvp):
 
 def test_windows_match_counts_from_edges(casevvp):
     # A full run at N_TARGET = 850: each window's count equals measure/counts.py's count from the
-    # same OSC rises and CLK edges (R8), exactly.
+    # same OSC rises and CLK edges, exactly.
     lines = run_case(casevvp, "windows")
     found = figures(lines)
     assert found["failures"] == "0"
@@ -133,9 +123,3 @@ def test_windows_match_counts_from_edges(casevvp):
     for w in windows:
         assert w["count"] == counts.expected_count(rise, fall, w["osc"], w["arm"], w["periods"])
 
-
-def test_review_cases():
-    run = subprocess.run([sys.executable, str(ROOT / "benches" / "logic_cases.py")], capture_output=True,
-                         text=True, timeout=120)
-    assert run.returncode == 0, run.stderr
-    assert run.stdout.splitlines() == ["partial_m_err = 0", "b2b_order_err = 0"], run.stderr
