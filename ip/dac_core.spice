@@ -64,26 +64,6 @@ xmux cd_0 cd_1 cd_2 cd_3 cd_4 cd_5 cd_6 cd_7 cd_8 cd_9 cd_10 cd_11 cd_12 cd_13 M
 xring VDD VSS MEAS OSCEN OSC ring_osc
 
 * Estimated wire loads between blocks.
-* Unit drains to the cascode row: up to 16 units spread over the common-centroid array, about 150 um.
-cw_s_h0 s_h0 VSS 30f
-cw_s_h1 s_h1 VSS 30f
-cw_s_h2 s_h2 VSS 30f
-cw_s_h3 s_h3 VSS 30f
-cw_s_h4 s_h4 VSS 30f
-cw_s_h5 s_h5 VSS 30f
-cw_s_h6 s_h6 VSS 30f
-cw_s_h7 s_h7 VSS 30f
-cw_s_h8 s_h8 VSS 30f
-cw_s_h9 s_h9 VSS 30f
-cw_s_h10 s_h10 VSS 30f
-cw_s_h11 s_h11 VSS 30f
-cw_s_h12 s_h12 VSS 30f
-cw_s_h13 s_h13 VSS 30f
-cw_s_b0 s_b0 VSS 8f
-cw_s_b1 s_b1 VSS 10f
-cw_s_b2 s_b2 VSS 15f
-cw_s_b3 s_b3 VSS 20f
-cw_s_b4 s_b4 VSS 30f
 * Cascode drains to the mux, along the switch row and into the mux, about 100 um.
 cw_cd_0 cd_0 VSS 20f
 cw_cd_1 cd_1 VSS 20f

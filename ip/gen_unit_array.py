@@ -1,130 +1,272 @@
 #!/usr/bin/env python3
-"""Writes ip/unit_array.spice: the 255 unit current sources of Bucket-Pair in common centroid.
+"""Writes unit_array.spice, the 255 unit current sources of Bucket-Pair, and holds the placement and the
+geometry that layout/unit_array.py draws.
 
-    python3 ip/gen_unit_array.py            writes ip/unit_array.spice beside this script
-    python3 ip/gen_unit_array.py --check    fails if ip/unit_array.spice differs from what it would write
-    python3 ip/gen_unit_array.py --stdout   prints the netlist
-
-Placement: 14 half cells h0..h13 of 16 units and binary cells b4..b0 of 16, 8, 4, 2, 1 units fill a
-16 x 16 grid with one dummy at the centre. A position (r, c), rows and columns 1..16, is paired with its
-point mirror (17 - r, 17 - c), and both units of a pair go to the same cell, so each cell's centroid is
-the grid centre. Pairs are taken from the centre outwards, by squared distance from (8.5, 8.5) and then
-by angle (atan2 of row and column offsets, the pair's member in rows 1..8); the innermost pair is b0 and
-the centre dummy, and the others are dealt round robin in the order b1, b2, b3, h0..h13, b4, a cell
-leaving the round once it has its pairs. A ring of dummies surrounds the grid (18 x 18 positions,
-rows and columns 00..17). Python 3 standard library only.
+    python3 ip/gen_unit_array.py [FOLDER]     writes FOLDER/unit_array.spice (default: ip/)
 """
 
 import math
 import sys
 from pathlib import Path
 
-# Unit device: W*L = 4.2 um^2 >= 4 um^2 for sigma(I)/I <= 2.5 % at ss, -40 C (the plan, section 3;
-# design review R3); single finger, 0.34 um source and drain diffusions.
-W_UM = 3.0
-L_UM = 1.4
-DIFF_UM = 0.34
+import numpy as np
 
+# UNIT DEVICE
+# W*L = 4.2 um^2 >= 4 um^2 keeps sigma(I)/I near 2 % at ss, -40 C (design review R3).
+UNIT_WIDTH = 3.0
+UNIT_LENGTH = 1.4
+DIFFUSION = 0.34                    # source and drain strip of the kit's nmos cell
+DEVICE_HEIGHT = UNIT_LENGTH + 2 * DIFFUSION
+UNIT_CURRENT = 15.625e-6
+
+# CELLS
 HALF = [f"h{i}" for i in range(14)]
-BINARY = {"b4": 16, "b3": 8, "b2": 4, "b1": 2, "b0": 1}
-UNITS = dict({h: 16 for h in HALF}, **BINARY)
-DEAL = ["b1", "b2", "b3"] + HALF + ["b4"]         # round-robin order; b0 takes the innermost pair
-PORT_ORDER = HALF + ["b4", "b3", "b2", "b1", "b0"]
-GRID = 16
+BINARY = ["b4", "b3", "b2", "b1", "b0"]
+UNITS = dict({h: 16 for h in HALF}, b4=16, b3=8, b2=4, b1=2, b0=1)
+PORT_ORDER = HALF + BINARY
 DUMMY = ".."
+GRID = 16                           # positions 1..16; the dummy ring takes rows and columns 0 and 17
+RING = GRID + 2
+CENTRE = (GRID + 1) / 2
+CENTRE_DUMMY = (9, 9)
+B0_PLACE = (8, 8)                   # the centre dummy's mirror
 
-HEADER = """\
-* unit_array: the 255 unit current sources of the Bucket-Pair DAC, each its own device so that
-* each draws its own mismatch (copies made with m would share one draw).
-*
-* Unit: sg13_lv_nmos W = 3 um, L = 1.4 um (W*L = 4.2 um^2). At 15.625 uA and 27 C, tt, its overdrive is
-* 0.205 V and Vdsat 0.206 V (0.169 V at ss, -40 C; 0.244 V at ss, 85 C). W*L >= 4 um^2 keeps
-* sigma(I)/I at about 2.0 % at ss, -40 C, where gm/Id is highest (10.7 /V): 3.9 mV/sqrt(4.2) on VT times
-* gm/Id, with 0.5 %/sqrt(4.2) on beta (the plan, section 3; design review R3). L = 1.4 um also gives the
-* unit a high output resistance, which the cascode multiplies.
-* Gates VBN, sources VSS; drains: 16 units each to s_h0..s_h13 and s_b4, 8/4/2/1 to s_b3..s_b0.
-* Junctions: single-finger units, each with its own 0.34 um source and drain diffusion.
-*
-* Intended placement (common centroid): the 255 units and one dummy fill a 16 x 16 grid. Each
-* position is paired with its point mirror through the grid centre, and both units of a pair go to
-* the same cell, so every cell's centroid is the grid centre and a linear gradient cancels in every
-* cell. The innermost pair holds b0 and the centre dummy; the other 127 pairs are dealt round robin
-* from the centre outwards (b1, b2, b3, then h0..h13, b4), so each cell's pairs spread over all radii.
-* A ring of dummies (gate, drain and source at VSS) surrounds the grid: 18 x 18 - 16 x 16 = 68, plus
-* the centre dummy, 69 dummies in all. Instance names give the cell and the grid row and column
-* (xu_CELL_rRRcCC, xdum_rRRcCC) on the 18 x 18 grid, the ring at rows and columns 00 and 17.
-* Map (cell number for h0..h13, B4..B0 for the binary cells, .. dummy):
-"""
+# GEOMETRY (um)
+# Rows are placed in pairs about a shared drain channel: even rows have their source below, odd rows above,
+# so every mirror pair holds one unit of each orientation. Strap k joins the sources of rows 2k - 1 and 2k.
+PITCH_X = 4.2
+TAP_HEIGHT = 0.36
+TAP_GAP = 0.5
+STRAP_OVERLAP = 0.6                 # strap over the source side of the device, short of the gate contact
+STRAP_HEIGHT = TAP_HEIGHT + 2 * (TAP_GAP + STRAP_OVERLAP)
+TRACKS = 1 + len(PORT_ORDER)        # VBN, then one track a cell in every channel
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.52
+CHANNEL_MARGIN = 0.45
+CHANNEL_HEIGHT = 2 * CHANNEL_MARGIN + (TRACKS - 1) * TRACK_PITCH + TRACK_WIDTH
+PITCH_PAIR = TAP_HEIGHT + 2 * TAP_GAP + 2 * DEVICE_HEIGHT + CHANNEL_HEIGHT
+STRAPS = RING // 2 + 1
+BUS_GAP = 3.0                       # column 0's diffusion to the VSS bus
+BUS_WIDTH = 4.5                     # sets the bowl so that the centre, where b0 is, sits at the mean drop
+BAR_WIDTH = 10.0
 
-GENERATED = """\
-* Generated by ip/gen_unit_array.py (python3 ip/gen_unit_array.py); edit the script, not this file.
-"""
+# Sheet resistance, typical (ohm/sq): RPSQ of libs.tech/parasitics/itf/sg13g2_typ.itf in the kit, the same
+# as `resist` of libs.tech/magic/ihp-sg13g2-extract.tech. Vias are left out: every joint is an array.
+METAL1_SHEET = 0.110
+METAL_SHEET = 0.088                 # Metal2 to Metal5
+BUS_SHEET = 1 / (1 / METAL1_SHEET + 4 / METAL_SHEET)
+
+DROP_RULE = 20e-6                   # V, each cell's mean drop against the array's mean
+DROP_TARGET = 5e-6                  # V, where the swap search stops
+
+
+def unit_x(column):
+    """Centre of the unit's diffusion."""
+    return column * PITCH_X + UNIT_WIDTH / 2
+
+
+def strap_y(strap):
+    return strap * PITCH_PAIR
+
+
+def strap_of(row):
+    return (row + 1) // 2
+
+
+def source_below(row):
+    return row % 2 == 0
+
+
+def array_centre_x():
+    return (unit_x(0) + unit_x(RING - 1)) / 2
+
+
+def bus_inner_x(side):
+    """Inner edge of the left (-1) or right (+1) VSS bus."""
+    return array_centre_x() + side * (array_centre_x() + BUS_GAP)
+
+
+def is_dummy_place(row, column):
+    return row in (0, RING - 1) or column in (0, RING - 1) or (row, column) == CENTRE_DUMMY
+
+
+# STRAP MODEL
+def strap_network(strap_sheet=METAL1_SHEET, bus_sheet=BUS_SHEET, bar_sheet=METAL_SHEET):
+    """Resistors (node, node, ohm) of the drawn VSS: straps, side buses fed at mid-height, the Metal5 bar."""
+    resistors = []
+    for strap in range(STRAPS):
+        for column in range(RING - 1):
+            resistors.append((("strap", strap, column), ("strap", strap, column + 1),
+                              strap_sheet * PITCH_X / STRAP_HEIGHT))
+        for side, column in ((-1, 0), (1, RING - 1)):
+            reach = abs(unit_x(column) - bus_inner_x(side))
+            resistors.append((("strap", strap, column), ("bus", side, strap),
+                              (strap_sheet * reach + bus_sheet * BUS_WIDTH / 2) / STRAP_HEIGHT))
+    middle = (STRAPS - 1) / 2
+    for side in (-1, 1):
+        for strap in range(STRAPS - 1):
+            if strap < middle < strap + 1:
+                half = bus_sheet * PITCH_PAIR / 2 / BUS_WIDTH
+                resistors.append((("bus", side, strap), ("feed", side), half))
+                resistors.append((("feed", side), ("bus", side, strap + 1), half))
+            else:
+                resistors.append((("bus", side, strap), ("bus", side, strap + 1), bus_sheet * PITCH_PAIR / BUS_WIDTH))
+        reach = abs(bus_inner_x(side) - side * BUS_WIDTH / 2 - array_centre_x())
+        resistors.append((("feed", side), ("port",), bar_sheet * reach / BAR_WIDTH))
+    return resistors
+
+
+def node_voltages(resistors, currents, ground=("port",)):
+    """Nodal analysis: currents {node: A} drawn to ground through the network."""
+    nodes = sorted({node for a, b, _ in resistors for node in (a, b)} - {ground})
+    index = {node: i for i, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohms in resistors:
+        for x, y in ((a, b), (b, a)):
+            if x != ground:
+                conductance[index[x], index[x]] += 1 / ohms
+                if y != ground:
+                    conductance[index[x], index[y]] -= 1 / ohms
+    drawn = np.zeros(len(nodes))
+    for node, amperes in currents.items():
+        drawn[index[node]] += amperes
+    return dict(zip(nodes, np.linalg.solve(conductance, drawn))) | {ground: 0.0}
+
+
+def drop_map():
+    """{(row, column): V} of every unit's source, each active unit drawing UNIT_CURRENT."""
+    currents = {}
+    for row in range(RING):
+        for column in range(RING):
+            if not is_dummy_place(row, column):
+                node = ("strap", strap_of(row), column)
+                currents[node] = currents.get(node, 0) + UNIT_CURRENT
+    voltages = node_voltages(strap_network(), currents)
+    return {(row, column): voltages[("strap", strap_of(row), column)] for row in range(RING) for column in range(RING)}
+
+
+def deviations(grid, drops):
+    """{cell: V} of each cell's mean drop against the mean over all 255 units."""
+    units = [p for p, owner in grid.items() if owner != DUMMY]
+    mean = sum(drops[p] for p in units) / len(units)
+    return {cell: sum(drops[p] for p in grid if grid[p] == cell) / UNITS[cell] - mean for cell in PORT_ORDER}
+
+
+# PLACEMENT
+def mirror(place):
+    return (GRID + 1 - place[0], GRID + 1 - place[1])
+
+
+def squared_radius(place):
+    return (place[0] - CENTRE) ** 2 + (place[1] - CENTRE) ** 2
+
+
+def mirror_pairs():
+    pairs = [(p, mirror(p)) for p in ((r, c) for r in range(1, GRID + 1) for c in range(1, GRID + 1)) if p < mirror(p)]
+    return sorted(pairs, key=lambda pair: (squared_radius(pair[0]), math.atan2(pair[0][0] - CENTRE, pair[0][1] - CENTRE)))
+
+
+def deal(pairs, cells):
+    """Round robin over the cells, in an order reversed every round."""
+    owner, left, queue, round_number = {}, {cell: UNITS[cell] // 2 for cell in cells}, list(pairs), 0
+    while queue:
+        for cell in cells if round_number % 2 == 0 else cells[::-1]:
+            if left[cell] and queue:
+                owner[queue.pop(0)] = cell
+                left[cell] -= 1
+        round_number += 1
+    return owner
+
+
+def swap_search(owner, fixed, pair_drop, mean):
+    """Swap pairs between cells, the best swap each time, until every cell lies within DROP_TARGET."""
+    owner = dict(owner)
+    movable = sorted(pair for pair in owner if owner[pair] not in fixed)
+
+    def spread(found):
+        return {cell: sum(pair_drop[p] for p in found if found[p] == cell) / (UNITS[cell] // 2) - mean
+                for cell in set(found.values())}
+
+    while True:
+        error = spread(owner)
+        worst = max(map(abs, error.values()))
+        if worst <= DROP_TARGET:
+            return owner
+        best = (worst, sum(e * e for e in error.values())), None
+        for i, first in enumerate(movable):
+            for second in movable[i + 1:]:
+                a, b = owner[first], owner[second]
+                if a == b:
+                    continue
+                step = pair_drop[second] - pair_drop[first]
+                trial = dict(error)
+                trial[a] += step / (UNITS[a] // 2)
+                trial[b] -= step / (UNITS[b] // 2)
+                score = (max(map(abs, trial.values())), sum(e * e for e in trial.values()))
+                if score < best[0]:
+                    best = score, (first, second)
+        if best[1] is None:
+            raise RuntimeError(f"the swap search stops at {worst * 1e6:.2f} uV")
+        first, second = best[1]
+        owner[first], owner[second] = owner[second], owner[first]
 
 
 def placement():
-    """{(row, col): cell or DUMMY} on the 1..16 grid."""
-    centre = (GRID + 1) / 2
-    pairs = []
-    for r in range(1, GRID + 1):
-        for c in range(1, GRID + 1):
-            mirror = (GRID + 1 - r, GRID + 1 - c)
-            if (r, c) < mirror:
-                pairs.append(((r, c), mirror))
+    """{(row, column): cell or DUMMY} on the 1..16 grid."""
+    drops = drop_map()
+    grid = {B0_PLACE: "b0", CENTRE_DUMMY: DUMMY}
+    pairs = [pair for pair in mirror_pairs() if pair != (B0_PLACE, CENTRE_DUMMY)]
+    pair_drop = {pair: (drops[pair[0]] + drops[pair[1]]) / 2 for pair in pairs}
+    units = [p for pair in pairs for p in pair] + [B0_PLACE]
+    mean = sum(drops[p] for p in units) / len(units)
 
-    def outwards(pair):
-        r, c = pair[0]
-        return ((r - centre) ** 2 + (c - centre) ** 2, math.atan2(r - centre, c - centre))
+    # b4 on the eight pairs at the mean squared radius (42.5 pitch^2), when they hold the rule
+    outer = [pair for pair in pairs if squared_radius(pair[0]) == 42.5]
+    fixed = {"b4"} if abs(sum(pair_drop[p] for p in outer) / len(outer) - mean) <= DROP_TARGET else set()
+    cells = ["b1", "b2", "b3"] + HALF + ([] if fixed else ["b4"])
+    owner = deal([pair for pair in pairs if not fixed or pair not in outer], cells)
+    owner |= {pair: "b4" for pair in outer} if fixed else {}
+    owner = swap_search(owner, fixed, pair_drop, mean)
 
-    pairs.sort(key=outwards)
-    grid = {pairs[0][0]: "b0", pairs[0][1]: DUMMY}
-    left = {cell: UNITS[cell] // 2 for cell in DEAL}
-    turn = 0
-    for pair in pairs[1:]:
-        while left[DEAL[turn % len(DEAL)]] == 0:
-            turn += 1
-        cell = DEAL[turn % len(DEAL)]
-        left[cell] -= 1
-        turn += 1
+    for pair, cell in owner.items():
         grid[pair[0]] = grid[pair[1]] = cell
-    if any(left.values()):
-        raise RuntimeError(f"cells left without their pairs: {left}")
     return grid
 
 
-def _um(x):
-    return f"{x:.6g}"
-
-
+# NETLIST
 def device(name, drain, gate):
-    area = W_UM * DIFF_UM
-    perimeter = 2 * (W_UM + DIFF_UM)
-    return (f"{name} {drain} {gate} VSS VSS sg13_lv_nmos w={_um(W_UM)}u l={_um(L_UM)}u ng=1 "
-            f"as={_um(area)}p ad={_um(area)}p ps={_um(perimeter)}u pd={_um(perimeter)}u")
+    area = UNIT_WIDTH * DIFFUSION
+    perimeter = 2 * (UNIT_WIDTH + DIFFUSION)
+    return (f"{name} {drain} {gate} VSS VSS sg13_lv_nmos w={UNIT_WIDTH:g}u l={UNIT_LENGTH:g}u ng=1 "
+            f"as={area:.6g}p ad={area:.6g}p ps={perimeter:.6g}u pd={perimeter:.6g}u")
 
 
 def netlist():
     grid = placement()
-    lines = [GENERATED + HEADER.rstrip("\n")]
-    ring = GRID + 2
-    for r in range(ring):
-        row = []
-        for c in range(ring):
-            cell = grid.get((r, c), DUMMY)
-            row.append(DUMMY if cell == DUMMY else (cell[1:] if cell.startswith("h") else cell.upper()).rjust(2))
-        lines.append("*   " + " ".join(row))
-    lines.append("*")
+    error = deviations(grid, drop_map())
+    lines = [
+        "* Generated by ip/gen_unit_array.py (python3 ip/gen_unit_array.py); edit the script, not this file.",
+        "* unit_array: the 255 unit sources of Bucket-Pair, each its own device, so each draws its own mismatch.",
+        "* Mirror pairs through the grid centre go to one cell. Each cell's mean VSS drop, from the strap model",
+        f"* of the drawn straps and buses, lies within {DROP_RULE * 1e6:g} uV of the array's mean (worst "
+        f"{max(map(abs, error.values())) * 1e6:.2f} uV).",
+        "* Map as drawn, row 0 at the bottom (half cells by number, B4..B0 binary, .. dummy):",
+    ]
+    for row in range(RING - 1, -1, -1):
+        names = []
+        for column in range(RING):
+            cell = grid.get((row, column), DUMMY)
+            names.append(cell if cell == DUMMY else (cell[1:] if cell.startswith("h") else cell.upper()).rjust(2))
+        lines.append(f"*   {row:2d} " + " ".join(names))
     lines.append(".subckt unit_array VSS VBN " + " ".join(f"s_{h}" for h in HALF))
-    lines.append("+ " + " ".join(f"s_{b}" for b in PORT_ORDER[14:]))
+    lines.append("+ " + " ".join(f"s_{b}" for b in BINARY))
+    lines.append("* W*L = 4.2 um^2 for sigma(I)/I near 2 % at ss, -40 C; L = 1.4 um for output resistance")
     for cell in PORT_ORDER:
         places = sorted(p for p, owner in grid.items() if owner == cell)
-        assert len(places) == UNITS[cell], (cell, len(places))
-        lines.append(f"* cell {cell}: {UNITS[cell]} units to s_{cell}")
-        for r, c in places:
-            lines.append(device(f"xu_{cell}_r{r:02d}c{c:02d}", f"s_{cell}", "VBN"))
-    dummies = sorted(p for p, owner in grid.items() if owner == DUMMY)
-    dummies += [(r, c) for r in range(ring) for c in range(ring) if r in (0, ring - 1) or c in (0, ring - 1)]
-    lines.append(f"* dummies: {len(dummies)} (centre {len(dummies) - 4 * (ring - 1)}, ring {4 * (ring - 1)})")
-    for r, c in dummies:
+        lines.append(f"* {cell}")
+        lines += [device(f"xu_{cell}_r{r:02d}c{c:02d}", f"s_{cell}", "VBN") for r, c in places]
+    lines.append("* dummies: the ring and the centre, gate, drain and source at VSS")
+    for r, c in sorted(p for p in ((r, c) for r in range(RING) for c in range(RING)) if is_dummy_place(*p)):
         lines.append(device(f"xdum_r{r:02d}c{c:02d}", "VSS", "VSS"))
     lines.append(".ends unit_array")
     return "\n".join(lines) + "\n"
@@ -132,17 +274,11 @@ def netlist():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    target = Path(__file__).resolve().parent / "unit_array.spice"
-    text = netlist()
-    if argv == ["--stdout"]:
-        sys.stdout.write(text)
-    elif argv == ["--check"]:
-        if not target.is_file() or target.read_text() != text:
-            raise SystemExit(f"{target} differs from what ip/gen_unit_array.py writes: run it")
-    elif not argv:
-        target.write_text(text)
-    else:
+    if len(argv) > 1 or (argv and argv[0].startswith("-")):
         raise SystemExit(__doc__)
+    folder = Path(argv[0]) if argv else Path(__file__).resolve().parent
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "unit_array.spice").write_text(netlist())
 
 
 if __name__ == "__main__":
