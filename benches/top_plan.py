@@ -1,36 +1,29 @@
-"""The schedule of the `top` bench, shared by its generator (benches/gen_top.py) and its post script
-(measure/top_post.py), so that the deck and its reading cannot drift apart.
-
-Clock: 250 MHz (4 ns), rising edges at 2 ns + 4 ns * c (cycle c), falling edges 2 ns later; the logic
-launches on the rising edge, the drivers latch on the falling one. A logic input given for cycle c
-changes at 4 ns * c + 0.6 ns, 1.4 ns before the rising edge that samples it.
-
-Sequence (the plan, section 6, "top"):
-  cycles 0..1      RST_N low
-  cycles 5..16     12 counts written through the count port on successive clocks (cells 2..13)
-  cycle  17        M written (count-port address 14): cells 0 and 1 are counted over the stored M
-  cycles 20..22    CAL_START high; CAL_N = 2 and N_TARGET = 50 throughout
-  ...              the logic measures cells 0 and 1, sorts the 14 counts and writes the LUT
-  cycle  RAMP0     CAL_DONE must be high; codes 0, 4, ... 252 follow, one a cycle
-  cycles RAMP0..   count-port addresses 0..14 are read back at the same time, one a cycle
-"""
+"""Schedule of the top bench, shared by benches/gen_top.py and measure/top_post.py."""
 
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PRELOAD = ROOT / "tests" / "cases" / "top_preload.txt"
 
+# CLOCK
+# Rising edges at T_RISE0 + PERIOD * cycle; the drivers latch on the falling edge 2 ns later.
 PERIOD = 4e-9
-T_RISE0 = 2e-9                 # first rising CLK edge (cycle 0)
-T_SET = 0.6e-9                 # an input for cycle c changes at c * PERIOD + T_SET
+T_RISE0 = 2e-9
+T_SET = 0.6e-9                 # inputs for a cycle change this long after the cycle starts
+
+# SEQUENCE
 RESET_CYCLES = 2
-WRITE0 = 5                     # first count-port write
+WRITE0 = 5                     # 12 counts and then M through the count port, one a clock
 START_CYCLES = (20, 21, 22)    # CAL_START high
 CAL_N = 2
 N_TARGET = 50
-RAMP0 = 250                    # first ramp code (1.0 us): CAL_DONE is checked high here (it rises near 0.9 us)
+
+# The logic finishes at cycle 224 in Icarus (tests/cases/top_sequence_tb.sv) with the ring anywhere from
+# 34 to 48 MHz, because the background division of the written counts ends last. The ramp starts 10
+# cycles later, so the logic may move CAL_DONE by up to 2 cycles before the test's 8-cycle margin fails.
+RAMP0 = 234
 RAMP_CODES = list(range(0, 256, 4))
-READ_ADDRS = list(range(15))   # counts 0..13 and M
+READ_ADDRS = list(range(15))   # counts 0..13 and M, read back during the ramp
 TAIL_CYCLES = 2
 T_STOP = (RAMP0 + len(RAMP_CODES) + TAIL_CYCLES) * PERIOD
 

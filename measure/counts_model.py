@@ -48,12 +48,19 @@ def probe_m(c0, n_target):
 
 
 def count(curve, current, m, phase=0.5):
-    """Counts in half reference periods over m periods; phase is where the window's start falls in a half period."""
-    return np.floor(2 * F_REF * m * period(curve, current) + phase).astype(int)
+    """Counts in half reference periods over m periods; phase is where the window starts within a half
+    period (0 to 1), a scalar or one for each current."""
+    return np.floor(2 * F_REF * m * period(curve, current) + np.asarray(phase, float)).astype(int)
 
 
-def quantised_counts(curve, currents, n_target, phase=0.5):
-    """(M, counts) for cells measured in index order, the first one probed over M0 periods."""
-    c0 = int(count(curve, currents[0], M0, phase))
+def quantised_counts(curve, currents, n_target, phases=None):
+    """(M, counts) for cells measured in index order, the first one probed over M0 periods.
+
+    phases holds the probe's window phase, then one for each cell; by default every window starts half
+    a period in, which rounds each count to the nearest."""
+    phases = np.full(len(currents) + 1, 0.5) if phases is None else np.asarray(phases, float)
+    if phases.shape != (len(currents) + 1,) or np.any(phases < 0) or np.any(phases >= 1):
+        raise CurveError(f"{len(currents) + 1} window phases in [0, 1) are needed, got {phases}")
+    c0 = int(count(curve, currents[0], M0, phases[0]))
     m = probe_m(c0, n_target)
-    return m, [int(c) for c in count(curve, currents, m, phase)]
+    return m, [int(c) for c in count(curve, currents, m, phases[1:])]

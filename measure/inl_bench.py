@@ -1,24 +1,10 @@
-"""Bench inl: the specification's rows 1 and 2 on transistors (the plan, section 6, "inl").
+"""Bench inl: INL and DNL of a static code sweep on transistors, before and after calibration.
 
-A command bench. At the corner and mismatch sample that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
- 1. a DC sweep of the whole core (ip/dac_core.spice): each of the 19 cells on alone, then all cells off,
-    then the static sweep of all 256 codes in natural order;
- 2. the ring's count-versus-current curve: meas_mux and ring_osc with a cell's current drawn from cd_0, at
-    three currents about the half cells' mean (one instance, so one mismatch draw, rerun with alterparam);
- 3. each half cell's current through that curve: the probe on cell 0 gives M (N_TARGET = 850), then counts
-    quantised as the logic counts them;
- 4. the logic's own sorting modules (bp_div, bp_sort3s) in Icarus give the switching order, checked
-    against the reference (measure/sort3s.py);
- 5. a second DC sweep of the same netlist: the 19 singles again (they must equal the first sweep's, or the
-    two sweeps did not simulate the same mismatch draw) and all 256 codes in the sorted order.
-The sweeps are static: the clock is held low, so the drivers' latches are transparent; each cell alone is held
-60 ns and each code 10 ns, and read at the end of its hold; D comes through 1 kOhm with 100 ps edges. No source
-drives a switch gate. With every pattern held 30 ns instead of 10 ns, one tt seed gave 0.221 LSB of INL after
-calibration against 0.210 LSB (its counts moved by one and its order changed: the half cells lie within a few
-counts of each other), which is why the singles now have the longer hold.
-Prints inl_raw_lsb, dnl_raw_lsb, inl_cal_lsb, dnl_cal_lsb (end-point, LSB), and n_target, m_periods,
-ring_s (the ring's sensitivity S), cell_sigma_pct (spread of the 14 half cells) and full_scale_ma for the
-record. The model's INL curve is not built yet, so model_err_lsb is not printed.
+A command bench, run at the corner and mismatch sample that signoff gives. The first sweep holds each half
+cell alone, then all cells off, then every code in natural order; the ring's count-versus-current curve
+turns the half cells' currents into counts, the logic's own sorting modules give the order, and a second
+sweep of the same netlist runs every code in that order. Codes 0 to 31 switch only the binary cells,
+which are never reordered, so they must read the same in both sweeps.
 """
 
 import os
@@ -34,16 +20,28 @@ from measure import counts_model, linearity, rtl_sort, sort3s, waves
 ROOT = Path(__file__).resolve().parent.parent
 N_TARGET = 850
 RLOAD = 50.0
-PERIOD = 10e-9          # each code of a sweep is held this long
-HOLD_SINGLE = 60e-9     # each cell alone, and all cells off, is held this long: the bias settles from each
-                        # switching with a time constant of about 15 ns (the singles' total current spread
-                        # 1.3 uA after 10 ns, 0.3 uA after 30 ns, at tt), and the order rests on these
 EDGE = 100e-12
-T0 = 20e-9              # added to the first pattern's hold: it starts from the operating point
+T0 = 20e-9              # added to the first pattern, which starts from the operating point
 SAMPLE_BEFORE = 0.2e-9
+
+# Holds are set by the bias recovery after each switching, not by the output pole. At tt, seed 1, a
+# code read after 6 ns differs from one read after 10 ns by at most 0.004 LSB of the differential
+# output, and a half cell read after 30 ns from one read after 60 ns by 0.0012 LSB.
+HOLD_CODE = 6e-9
+HOLD_SINGLE = 30e-9
+
+# The sweeps' cost is about 40 time points a pattern, nearly all in the first ns after D moves, so the
+# holds hardly matter. trtol=20 takes a quarter of them away and moved no reading by more than 1e-4 LSB
+# of the differential output. KLU is left out: with the drawn array's coupling capacitors it took ten
+# times the Newton iterations.
+CORE_OPTIONS = ".option trtol=20"
+MAX_STEP = 1e-9
+RING_STEP = 50e-12      # against 20 ps: periods 0.05 % shorter, S 0.4 % higher, at tt
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-HALF, BINARY = 14, 5
-WEIGHTS = [16] * HALF + [1, 2, 4, 8, 16]     # D_0..D_13 half cells, D_14..D_18 binary b0..b4
+HALF, BINARY, CODES = 14, 5, 256
+OFF = HALF              # the all-off pattern follows the 14 half cells in the first sweep
+SHARED_CODES = 32       # codes that switch the binary cells alone
+SAME_DRAW_LSB = 0.01    # largest difference of a shared code between the sweeps
 
 
 class BenchError(RuntimeError):
@@ -83,34 +81,30 @@ def pwl(levels, vdd, t_end):
 def core_deck(header, netlist, vdd, patterns, holds, outfile):
     """The whole core, each 19-bit pattern (D_0..D_18) held for its time in holds.
 
-    CLK is held low through 50 Ohm, so the drivers' latches are transparent and each pattern settles to
-    the static state that it latches; D comes through 1 kOhm (a logic output's resistance) with 100 ps
-    edges. (A DC sweep would be the plain way, but the kit's rppd model stops Newton's method from
-    following the sweep, and each point falls back to gmin stepping, several times slower.)"""
-    steps = len(patterns)
+    CLK is held low through 50 Ohm, so the drivers' latches are transparent. A DC sweep would be the
+    plain way, but the kit's rppd model stops Newton's method from following it and every point falls
+    back to gmin stepping."""
     t_end = ends(holds)
-    stop = t_end[-1]
-    lines = [f"* inl: static sweep of {steps} patterns (written by measure/inl_bench.py)",
+    lines = [f"* inl: static sweep of {len(patterns)} patterns (written by measure/inl_bench.py)",
              f".include {header}", f".include {netlist}", f".include {ROOT}/ip/dac_core.spice",
              f".include {os.path.expandvars(STDCELLS)}",
              f"vdd vdd 0 {vdd}",
-             "* IREF sunk by the IP from a bench source with 1 MOhm beside it",
              "iref vdd iref 125u", "rref vdd iref 1meg",
-             "* clock held low through 50 Ohm: the drivers' latches are transparent",
              "vclk clks 0 0", "rclk clks clk 50"]
     for bit in range(19):
         lines += [f"vd{bit} ds{bit} 0 pwl({pwl([p[bit] for p in patterns], vdd, t_end)})", f"rd{bit} ds{bit} d_{bit} 1k"]
-    lines += ["* DIS, MUXEN and OSCEN held low through the logic's source resistance", "vlo lo 0 0"]
+    lines += ["vlo lo 0 0"]
     lines += [f"rdis{i} lo dis_{i} 1k" for i in range(HALF)] + [f"rmux{i} lo muxen_{i} 1k" for i in range(HALF)]
     lines += ["roscen lo oscen 1k"]
     ports = ["vdd", "0", "iref", "clk", *(f"d_{i}" for i in range(19)), *(f"dis_{i}" for i in range(HALF)),
              *(f"muxen_{i}" for i in range(HALF)), "oscen", "osc", "ioutp", "ioutn"]
     lines += ["xdut " + " ".join(ports) + " dac_core",
-              "* OSC drives the logic's input buffer", "xoscbuf oscb osc vdd 0 sg13g2_buf_1",
-              "* load: 50 Ohm and 1 pF per side to VDD", f"rlp vdd ioutp {RLOAD}", "clp vdd ioutp 1p",
+              "xoscbuf oscb osc vdd 0 sg13g2_buf_1",
+              f"rlp vdd ioutp {RLOAD}", "clp vdd ioutp 1p",
               f"rln vdd ioutn {RLOAD}", "cln vdd ioutn 1p",
-              f".tran 1n {stop:.4e}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              CORE_OPTIONS, ".save v(ioutp) v(ioutn)",
+              f".tran 1n {t_end[-1]:.4e} 0 {MAX_STEP:.4g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"wrdata {outfile} v(ioutp) v(ioutn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -156,14 +150,15 @@ def ring_deck(header, netlist, vdd, currents, outfile):
              f"voscen osce 0 pwl(0 0 2n 0 2.1n {vdd})", "roscen osce oscen 1k",
              "xmux " + " ".join([f"cd{i}" for i in range(HALF)] + [f"m{i}" for i in range(HALF)]) + " meas 0 meas_mux",
              "xring vdd 0 meas oscen osc ring_osc", "xoscbuf oscb osc vdd 0 sg13g2_buf_1",
-             ".tran 20p 700n",
+             ".save v(osc)",
+             f".tran 20p 700n 0 {RING_STEP:.4g}",
              ".control"]
     trig = f"trig v(osc) val={vdd / 2} rise=6 targ v(osc) val={vdd / 2} rise=22"
     for k, i in enumerate(currents):
         if k:
             lines += [f"alterparam icell={i:.6e}", "reset"]
         lines += ["run", f"meas tran tper{k} {trig}"]
-    lines += [".endc", ".end"]
+    lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -174,45 +169,74 @@ def ring_periods(log, expected):
     return np.array([found[k] for k in range(expected)]) / 16
 
 
+def first_sweep(ip, i_n):
+    """(half cells' currents, natural sweep's IOUTP current, its differential current) of the first sweep."""
+    ip, i_n = np.asarray(ip, float), np.asarray(i_n, float)
+    if ip.shape != (OFF + 1 + CODES,) or i_n.shape != ip.shape:
+        raise BenchError(f"the first sweep has {ip.shape} samples, {OFF + 1 + CODES} were expected")
+    codes = slice(OFF + 1, None)
+    return ip[:HALF] - ip[OFF], ip[codes], (ip - i_n)[codes]
+
+
+def second_sweep(ip, i_n, natural_diff):
+    """The sorted sweep's differential current, once its shared codes match the natural sweep's."""
+    ip, i_n = np.asarray(ip, float), np.asarray(i_n, float)
+    if ip.shape != (CODES,) or i_n.shape != ip.shape:
+        raise BenchError(f"the second sweep has {ip.shape} samples, {CODES} were expected")
+    diff = ip - i_n
+    lsb = abs(natural_diff[-1] - natural_diff[0]) / (CODES - 1)
+    apart = np.abs(diff[:SHARED_CODES] - natural_diff[:SHARED_CODES]) / lsb
+    if np.max(apart) > SAME_DRAW_LSB:
+        code = int(np.argmax(apart))
+        raise BenchError(f"code {code} reads {apart[code]:.3g} LSB apart in the two sweeps: they did not simulate "
+                         "the same circuit")
+    return diff
+
+
+def window_phases(seed):
+    """Where each count window starts within a half reference period: the probe's, then cells 0..13."""
+    return np.random.default_rng(seed).random(HALF + 1)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    seed = int(os.environ["SIGNOFF_SEED"])
 
-    # 1. cells one at a time, all off, then the natural sweep
-    singles = [[int(j == k) for j in range(19)] for k in range(19)] + [[0] * 19]
-    natural = [code_pattern(code, positions(NATURAL)) for code in range(256)]
-    holds = [HOLD_SINGLE] * len(singles) + [PERIOD] * 256
+    # HALF CELLS ALONE, ALL OFF, NATURAL SWEEP
+    singles = [[int(j == k) for j in range(19)] for k in range(HALF)] + [[0] * 19]
+    natural = [code_pattern(code, positions(NATURAL)) for code in range(CODES)]
+    holds = [HOLD_SINGLE] * len(singles) + [HOLD_CODE] * CODES
     ngspice(core_deck(header, netlist, vdd, singles + natural, holds, "core1.txt"), "core1", folder)
-    ip, iN = sample(folder / "core1.txt", holds, vdd)
-    cells = ip[:19] - ip[19]
-    half = cells[:HALF]
-    raw = (ip - iN)[20:]
+    half, natural_ip, raw = first_sweep(*sample(folder / "core1.txt", holds, vdd))
 
-    # 2. the ring's curve about the cells' mean current
+    # RING CURVE ABOUT THE CELLS' MEAN
     mean = float(np.mean(half))
     currents = [mean * 0.98, mean, mean * 1.02]
     periods = ring_periods(ngspice(ring_deck(header, netlist, vdd, currents, "ring.txt"), "ring", folder), 3)
     curve = counts_model.fit_curve(currents, periods)
 
-    # 3. counts as the logic takes them, 4. the logic's order
-    m, counts = counts_model.quantised_counts(curve, list(half), N_TARGET)
+    # COUNTS AND THE LOGIC'S ORDER
+    phases = window_phases(seed)
+    m, counts = counts_model.quantised_counts(curve, list(half), N_TARGET, phases)
     order, _ = rtl_sort.rtl_order(counts, folder / "rtl")
     reference = sort3s.order(counts)
     if [tuple(p) for p in order] != [tuple(p) for p in reference]:
         raise BenchError(f"the logic's order {order} differs from the reference {reference} for counts {counts}")
 
-    # 5. the sorted sweep, with the singles again
+    # SORTED SWEEP
     place = positions(order)
-    sorted_codes = [code_pattern(c, place) for c in range(256)]
-    ngspice(core_deck(header, netlist, vdd, singles + sorted_codes, holds, "core2.txt"), "core2", folder)
-    ip2, in2 = sample(folder / "core2.txt", holds, vdd)
-    if np.max(np.abs(ip2[:20] - ip[:20])) > 1e-4 * np.max(np.abs(ip[:20])):
-        raise BenchError("the two sweeps' single-cell currents differ: they did not simulate the same circuit")
-    cal = (ip2 - in2)[20:]
+    sorted_codes = [code_pattern(c, place) for c in range(CODES)]
+    code_holds = [HOLD_CODE] * CODES
+    ngspice(core_deck(header, netlist, vdd, sorted_codes, code_holds, "core2.txt"), "core2", folder)
+    cal = second_sweep(*sample(folder / "core2.txt", code_holds, vdd), raw)
 
+    binary = natural_ip[[1 << k for k in range(BINARY)]] - natural_ip[0]
     (folder / "inl_result.txt").write_text(
-        "cells_uA " + " ".join(f"{c * 1e6:.4f}" for c in cells) + "\n" + f"counts {' '.join(map(str, counts))}\n"
+        "cells_uA " + " ".join(f"{c * 1e6:.4f}" for c in [*half, *binary]) + "\n"
+        + "window_phases " + " ".join(f"{p:.4f}" for p in phases) + "\n"
+        + f"counts {' '.join(map(str, counts))}\n"
         + "order " + " ".join(f"({a},{b})" for a, b in order) + "\n"
         + "inl_raw " + " ".join(f"{v:.4f}" for v in linearity.inl(raw)) + "\n"
         + "inl_cal " + " ".join(f"{v:.4f}" for v in linearity.inl(cal)) + "\n")
@@ -224,7 +248,7 @@ def main():
     waves.figure("m_periods", m)
     waves.figure("ring_s", curve[2])
     waves.figure("cell_sigma_pct", 100 * np.std(half, ddof=1) / mean)
-    waves.figure("full_scale_ma", (ip[20 + 255] - ip[20]) * 1e3)
+    waves.figure("full_scale_ma", (natural_ip[-1] - natural_ip[0]) * 1e3)
     return 0
 
 
@@ -232,6 +256,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, waves.WaveError, linearity.SweepError, counts_model.CurveError, rtl_sort.RtlError,
-            sort3s.SortError, KeyError, subprocess.TimeoutExpired) as error:
+            sort3s.SortError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"inl bench failed: {error}", file=sys.stderr)
         sys.exit(1)

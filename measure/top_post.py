@@ -1,27 +1,12 @@
-"""Figures of the `top` bench (the plan, section 6): ramp_err_lsb, count_err, mask_err.
+"""Figures of the top bench: ramp_err_lsb, count_err and mask_err.
 
-    python3 -m measure.top_post [RUN_FOLDER]      (signoff runs it in the project's root, SIGNOFF_DIR set)
+    python3 -m measure.top_post [RUN_FOLDER] [--vdd V]      (signoff sets SIGNOFF_DIR and SIGNOFF_VDD)
 
-Reads, from the run folder, the two files that benches/top.sp writes:
-  top_edges.dat   full resolution: v(lclk), v(losc) (the clock and OSC at the logic's inputs),
-                  v(MUXEN_0), v(MUXEN_1), v(OSCEN) (the core's pins)
-  top_levels.dat  on a 0.1 ns grid: v(IOUTP), v(IOUTN), v(done), v(err), v(rd10)..v(rd0) (CNT_RDATA)
-                  and v(xdut.gp_X), v(xdut.gn_X) of the 19 cells
-and the schedule of benches/top_plan.py. The logic threshold is VDD/2 (SIGNOFF_VDD, or --vdd V).
-
-count_err  the largest |count read back - count expected| over the 14 counts and M: for cells 0 and 1
-           (measured in the run) the expected count is counted from the CLK edges that the
-           synchroniser flops see inside the window timed on OSC (measure/counts.py; design review R8);
-           for cells 2..13 and M it is the value written through the count port.
-mask_err   the switch states, over every ramp code and all 19 cells, that differ from the LUT masks
-           that the 3S-CS reference (measure/sort3s.py) gives for the 14 counts read back (design
-           review R1), with the binary cells following CODE[4:0]. A cell whose two switch gates are
-           both high or both low counts as wrong. A state is read just before the falling CLK edge
-           that follows the one latching its code.
-ramp_err_lsb  the largest distance of the settled differential output, read at the same instants, from
-           the end-point line through codes 0 and 252, in LSB of that line.
-Also printed for the record: count_0, count_1 (read back), expected_0, expected_1, m_periods, cal_done
-(CAL_DONE high and CAL_ERR low at the first ramp code: 1, else 0).
+count_err is the largest |count read back - count expected| over the 14 counts and M: cells 0 and 1 are
+counted from the CLK edges that the synchroniser flops see inside the window timed on OSC, the others
+must read back as written. mask_err counts the switch states, over every ramp code and cell, that differ
+from the masks that the 3S-CS reference gives for the counts read back; a cell with both gates high or
+both low is wrong. ramp_err_lsb is the settled output's largest distance from the end-point line.
 """
 
 import os
@@ -98,6 +83,15 @@ def switch_states(t, lev, times, level):
     return out
 
 
+def check_calibrated(t, lev, level):
+    """The ramp is judged only after a clean calibration: CAL_DONE high, CAL_ERR low as it starts."""
+    t_start = plan.t_set(plan.RAMP0)
+    done = logic_level(float(waves.value_at(t, lev["v(done)"], t_start)[0]), level, "CAL_DONE")
+    err = logic_level(float(waves.value_at(t, lev["v(err)"], t_start)[0]), level, "CAL_ERR")
+    if not done or err:
+        raise TopError(f"at the first ramp code ({t_start * 1e9:.4g} ns) CAL_DONE is {done} and CAL_ERR is {err}")
+
+
 def expected_states(code, lut):
     """{cell: +1 or -1}: half cell k on IOUTP when bit k of LUT[CODE[7:5]] is set, binary cell k when
     CODE[k] is set."""
@@ -159,9 +153,7 @@ def figures(folder, vdd):
     expected = expected_counts(edges, level, m)
     count_err = count_error(readback, expected, preload)
 
-    t_start = plan.t_set(plan.RAMP0)
-    done = logic_level(float(waves.value_at(t, lev["v(done)"], t_start)[0]), level, "CAL_DONE")
-    err = logic_level(float(waves.value_at(t, lev["v(err)"], t_start)[0]), level, "CAL_ERR")
+    check_calibrated(t, lev, level)
 
     cnt = [readback[k] for k in range(14)]
     try:
@@ -177,7 +169,7 @@ def figures(folder, vdd):
     ramp_err = ramp_error(vdiff, codes)
     return {"ramp_err_lsb": ramp_err, "count_err": count_err, "mask_err": mask_err,
             "count_0": readback[0], "count_1": readback[1], "expected_0": expected[0], "expected_1": expected[1],
-            "m_periods": readback[14], "cal_done": int(done and not err)}
+            "m_periods": readback[14]}
 
 
 def main(argv):

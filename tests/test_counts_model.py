@@ -41,3 +41,27 @@ def test_m_is_clamped():
     assert cm.probe_m(10**6, 850) == 1
     with pytest.raises(cm.CurveError):
         cm.probe_m(0, 850)
+
+
+def test_window_phase_moves_a_count_by_one():
+    """A cell whose window holds 849.6 half periods counts 849 from phase 0.2, 850 from 0.5 on."""
+    curve = (25e-9, 250e-6, 1.0)
+    current = 250e-6 * 850 / 849.6
+    m, counts = cm.quantised_counts(curve, [250e-6, current], 850, [0.9, 0.99, 0.2])
+    assert m == 68 and counts == [850, 849]
+    assert cm.quantised_counts(curve, [250e-6, current], 850, [0.9, 0.0, 0.5])[1] == [850, 850]
+    assert cm.quantised_counts(curve, [250e-6, current], 850)[1] == [850, 850]
+
+
+def test_probe_phase_sets_m():
+    """The probe counts 8 periods of 24.99 ns: 99.96 half periods, so 99 or 100 by its phase, and
+    M = floor(8 * 99 / c0) is 8 or 7."""
+    curve = (24.99e-9, 250e-6, 1.0)
+    assert cm.quantised_counts(curve, [250e-6], 99, [0.01, 0.5])[0] == 8
+    assert cm.quantised_counts(curve, [250e-6], 99, [0.05, 0.5])[0] == 7
+
+
+@pytest.mark.parametrize("phases", [[0.5, 0.5], [0.5, 0.5, 1.0], [-0.1, 0.5, 0.5]])
+def test_bad_phases_fail(phases):
+    with pytest.raises(cm.CurveError):
+        cm.quantised_counts((25e-9, 250e-6, 1.0), [250e-6, 251e-6], 850, phases)

@@ -47,3 +47,75 @@ def test_sample_fails_on_a_short_or_missing_file(tmp_path):
     f.write_text("time v(ioutp) v(ioutn)\n0 1.2 1.0\n2e-8 1.1 1.1\n")
     with pytest.raises(Exception):
         b.sample(f, [10e-9] * 5, 1.2)        # asks for a time past the record
+
+
+def test_sample_reads_each_pattern_not_the_next(tmp_path):
+    """Each level holds from its pattern's start (after a 100 ps edge) to the next pattern's start."""
+    holds = [30e-9, 6e-9, 6e-9, 6e-9, 6e-9]
+    levels = np.array([100e-6, 350e-6, 115e-6, 2e-3, 40e-6])
+    t_end = b.ends(holds)
+    rows = [" time v(ioutp) v(ioutn)", f" 0 {1.2 - 50 * levels[0]:.9e} {1.2 - 50 * (4e-3 - levels[0]):.9e}"]
+    for k in range(1, len(levels)):
+        for when, level in ((t_end[k - 1], levels[k - 1]), (t_end[k - 1] + b.EDGE, levels[k])):
+            rows.append(f" {when:.9e} {1.2 - 50 * level:.9e} {1.2 - 50 * (4e-3 - level):.9e}")
+    rows.append(f" {t_end[-1]:.9e} {1.2 - 50 * levels[-1]:.9e} {1.2 - 50 * (4e-3 - levels[-1]):.9e}")
+    path = tmp_path / "core.txt"
+    path.write_text("\n".join(rows) + "\n")
+    ip, i_n = b.sample(path, holds, 1.2)
+    assert ip == pytest.approx(levels, rel=1e-6)
+    assert i_n == pytest.approx(4e-3 - levels, rel=1e-6)
+
+
+def sweep_currents(seed=3):
+    """IOUTP and IOUTN currents of a first sweep: 14 half cells, all off (with leakage), 256 codes."""
+    rng = np.random.default_rng(seed)
+    unit = 15.625e-6
+    half = 16 * unit * (1 + 0.01 * rng.standard_normal(b.HALF))
+    binary = unit * np.array([1, 2, 4, 8, 16]) * (1 + 0.01 * rng.standard_normal(b.BINARY))
+    leak = 0.3e-6
+    total = half.sum() + binary.sum() + leak
+    singles_p = np.concatenate([half + leak, [leak]])
+    natural = np.array([leak + half[:2 * (code >> 5)].sum() + sum(binary[k] for k in range(5) if code >> k & 1)
+                        for code in range(256)])
+    ip = np.concatenate([singles_p, natural])
+    return ip, total + leak - ip, half, natural
+
+
+def test_first_sweep_takes_the_all_off_pattern_as_reference():
+    ip, i_n, half, natural = sweep_currents()
+    cells, natural_ip, diff = b.first_sweep(ip, i_n)
+    assert cells == pytest.approx(half, rel=1e-9)
+    assert natural_ip == pytest.approx(natural, rel=1e-12)
+    assert diff == pytest.approx(2 * natural - (ip[0] + i_n[0]), rel=1e-9)
+
+
+def test_first_sweep_of_the_wrong_length_fails():
+    ip, i_n, _, _ = sweep_currents()
+    with pytest.raises(b.BenchError):
+        b.first_sweep(ip[1:], i_n[1:])
+
+
+def test_second_sweep_needs_the_shared_codes_to_match():
+    ip, i_n, _, _ = sweep_currents()
+    _, natural_ip, diff = b.first_sweep(ip, i_n)
+    second_p = natural_ip.copy()
+    second_n = (ip[0] + i_n[0]) - second_p
+    assert b.second_sweep(second_p, second_n, diff) == pytest.approx(diff, rel=1e-12)
+    # another mismatch draw moves code 17 by 0.05 LSB: refused
+    moved = second_p.copy()
+    moved[17] += 0.025 * 15.625e-6
+    with pytest.raises(b.BenchError):
+        b.second_sweep(moved, (ip[0] + i_n[0]) - moved, diff)
+    # codes from 32 on differ freely: they are in another order
+    moved = second_p.copy()
+    moved[40] += 2 * 15.625e-6
+    b.second_sweep(moved, (ip[0] + i_n[0]) - moved, diff)
+
+
+def test_window_phases_follow_the_seed():
+    first = b.window_phases(1)
+    assert len(first) == b.HALF + 1
+    assert np.all((first >= 0) & (first < 1))
+    assert np.array_equal(first, b.window_phases(1))
+    assert not np.allclose(first, b.window_phases(2))
+    assert np.std(first) > 0.1

@@ -80,15 +80,86 @@ def test_switch_states_reads_gates():
     assert list(s["h0"]) == [1, -1, 0]
 
 
-def test_count_error():
+def test_count_error_in_both_orders():
     written, m = plan.read_preload()
-    readback = {**written, 14: m, 0: 50, 1: 48}
-    assert top_post.count_error(readback, {0: 50, 1: 49}, (written, m)) == 1
-    readback[7] += 3
+    readback = {**written, 14: m, 0: 52, 1: 46}
     assert top_post.count_error(readback, {0: 50, 1: 49}, (written, m)) == 3
+    readback = {**written, 14: m, 0: 47, 1: 51}
+    assert top_post.count_error(readback, {0: 50, 1: 49}, (written, m)) == 3
+    readback[7] += 4
+    assert top_post.count_error(readback, {0: 50, 1: 49}, (written, m)) == 4
+    readback[7] -= 9
+    assert top_post.count_error(readback, {0: 50, 1: 49}, (written, m)) == 5
     del readback[2]
     with pytest.raises(top_post.TopError):
         top_post.count_error(readback, {0: 50, 1: 49}, (written, m))
+
+
+def test_sample_times_known_answer():
+    """Falling edges 2 ns after the rising ones: cycle c is read at 4c + 8 ns less 0.1 ns."""
+    fall = 4e-9 + 4e-9 * np.arange(300)
+    times = top_post.sample_times(fall, [0, 5, 234])
+    assert times == pytest.approx([7.9e-9, 27.9e-9, 943.9e-9], abs=1e-15)
+
+
+def test_sample_times_past_the_record_fails():
+    fall = 4e-9 + 4e-9 * np.arange(10)
+    with pytest.raises(top_post.TopError):
+        top_post.sample_times(fall, [9])
+
+
+def square(t, first_rise, period, start, stop, edge=50e-12):
+    """A 50 % square wave rising at first_rise + k * period, held low outside [start, stop]."""
+    phase = np.mod(t - first_rise, period)
+    up = np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1)
+    return np.where((t >= start) & (t < stop), up, 0.0)
+
+
+def counting_record(mux_rises=((100.7e-9,), (500.7e-9,)), ring0=(101.3e-9, 25e-9)):
+    """CLK rising at 2 + 4k ns; cell 0's ring at 25 ns (first rise, period) while MUXEN_0 is high, cell 1's
+    at 30 ns."""
+    t = np.arange(0, 1100e-9, 20e-12)
+    clk = square(t, 2e-9, 4e-9, 0, 1)
+    osc = square(t, ring0[0], ring0[1], ring0[0] - 0.3e-9, 480e-9) + square(t, 501.3e-9, 30e-9, 501e-9, 1000e-9)
+    edges = {"scale": t, "v(lclk)": 1.2 * clk, "v(losc)": 1.2 * osc}
+    for cell, rises in enumerate(mux_rises):
+        mux = np.zeros_like(t)
+        for k, rise in enumerate(rises):
+            mux += np.where((t >= rise) & (t < rise + (300e-9 if k == 0 else 10e-9)), 1.2, 0.0)
+        edges[f"v(muxen_{cell})"] = mux
+    return edges
+
+
+def test_expected_counts_known_answer():
+    """Over M = 4 ring periods both CLK edges are counted: 100 ns give 50, 120 ns give 60."""
+    assert top_post.expected_counts(counting_record(), 0.6, 4) == {0: 50, 1: 60}
+
+
+def test_expected_counts_arm_on_the_rising_domain():
+    """MUXEN_0 is launched by the rising edge at 98 ns, so the rising domain arms WAIT rising edges later,
+    at 98 + 4 WAIT ns, and the falling domain at the next falling edge. A ring rise is put 1.7 ns before
+    that arm and the ring runs at 25.5 ns: each domain's window then spans 102 ns from 51 ns past the
+    rise, which holds 25 rising and 26 falling edges. Arming on the falling edge 2 ns earlier would drop
+    that rise instead and count 52."""
+    from measure import counts
+    first = 96.3e-9 + 4e-9 * counts.WAIT - 5 * 25.5e-9
+    record = counting_record(ring0=(first, 25.5e-9))
+    assert top_post.expected_counts(record, 0.6, 4) == {0: 51, 1: 60}
+
+
+def test_expected_counts_follow_m():
+    assert top_post.expected_counts(counting_record(), 0.6, 8) == {0: 100, 1: 120}
+
+
+def test_expected_counts_with_muxen_rising_twice_fails():
+    with pytest.raises(top_post.TopError):
+        top_post.expected_counts(counting_record(((100.7e-9,), (500.7e-9, 1050.7e-9))), 0.6, 4)
+
+
+def test_expected_counts_with_no_window_fails():
+    from measure import counts
+    with pytest.raises(counts.CountError):
+        top_post.expected_counts(counting_record(((100.7e-9,), (880.7e-9,))), 0.6, 4)
 
 
 def test_read_back_decodes_bits():
@@ -100,6 +171,23 @@ def test_read_back_decodes_bits():
         for k in range(11):
             lev[f"v(rd{k})"][inside] = 1.2 * (values[addr] >> k & 1)
     assert top_post.read_back(t, lev, 0.6) == values
+
+
+@pytest.mark.parametrize("done_at,err_at,fails", [(800e-9, None, False), (None, None, True),
+                                                  (plan.t_set(plan.RAMP0) + 1e-9, None, True),
+                                                  (800e-9, 900e-9, True)])
+def test_ramp_needs_a_clean_calibration(done_at, err_at, fails):
+    t = np.linspace(0, plan.T_STOP, 12001)
+    lev = {"v(done)": np.zeros_like(t), "v(err)": np.zeros_like(t)}
+    if done_at is not None:
+        lev["v(done)"][t >= done_at] = 1.2
+    if err_at is not None:
+        lev["v(err)"][t >= err_at] = 1.2
+    if fails:
+        with pytest.raises(top_post.TopError):
+            top_post.check_calibrated(t, lev, 0.6)
+    else:
+        top_post.check_calibrated(t, lev, 0.6)
 
 
 def test_logic_level_rejects_mid_rail():
@@ -135,6 +223,48 @@ def test_garbled_preload_fails(tmp_path):
         plan.read_preload(tmp_path / "none.txt")
 
 
-def test_deck_is_generated():
-    run = subprocess.run([sys.executable, "benches/gen_top.py", "--check"], cwd=ROOT, capture_output=True, text=True)
+def icarus_cal_done(tmp_path, osc_period_ns):
+    """(CAL_DONE cycle, CAL_ERR) of the logic alone on the deck's input sequence."""
+    from benches import gen_top
+    waves = gen_top.waveforms(plan.read_preload())
+    ties = {**{f"caln{k}": b for k, b in gen_top.bits(plan.CAL_N, 4).items()},
+            **{f"ntg{k}": b for k, b in gen_top.bits(plan.N_TARGET, 11).items()}}
+    cycles = plan.RAMP0 + 20
+    rows = []
+    for cycle in range(cycles):
+        word = 0
+        for node in gen_top.input_nodes()[1:-1]:
+            if node in ties:
+                bit = ties[node]
+            else:
+                bit, changes = waves[node]
+                for when in sorted(changes):
+                    if when <= cycle:
+                        bit = changes[when]
+            word = word << 1 | bit
+        rows.append(f"{word:011x}")
+    (tmp_path / "inputs.hex").write_text("\n".join(rows) + "\n")
+    sources = [str(CASES / "top_sequence_tb.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", f"-Ptop_sequence_tb.CYCLES={cycles}",
+                    f"-Ptop_sequence_tb.OSC_PERIOD={osc_period_ns}", "-o", "seq.vvp", *sources],
+                   cwd=tmp_path, check=True)
+    run = subprocess.run(["vvp", "-n", "seq.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120, check=True)
+    found = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
+    return int(found["cal_done_cycle"]), int(found["cal_err"])
+
+
+@pytest.mark.parametrize("osc_period_ns", [20.8, 29.4])
+def test_ramp_starts_at_least_8_cycles_after_cal_done(tmp_path, osc_period_ns):
+    """The ring's frequency in the osc bench spans 34 to 48 MHz over the corners and crossings."""
+    done, err = icarus_cal_done(tmp_path, osc_period_ns)
+    assert err == 0
+    assert 0 <= done <= plan.RAMP0 - 8
+
+
+def test_generator_writes_into_a_given_folder(tmp_path):
+    run = subprocess.run([sys.executable, "benches/gen_top.py", str(tmp_path / "out")], cwd=ROOT,
+                         capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
+    text = (tmp_path / "out" / "top.sp").read_text()
+    assert text.startswith("Bucket-Pair top bench")
+    assert f"tran 0.1n {plan.T_STOP * 1e9:.1f}n 0 0.5n" in text
