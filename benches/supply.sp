@@ -1,12 +1,6 @@
 Bucket-Pair supply bench: supply current converting at full-scale code
-* Row 7 of the specification (section 6): the supply current at the typical corner, converting at
-* full-scale code (all 19 D high, latched on every falling edge of a running 250 MHz clock), output
-* current and load return included (the 50 ohm loads and the IREF source hang from VDD), taken as the
-* average from a transient over ten whole clock periods, never from an operating point.
-* idd_ma is the transistors' share only: the current of the analog core (bias, array, switches,
-* drivers with their latches and local clock inverters, mux and ring). The clock and data sources and
-* their resistors are the bench's; the logic's power is not in it (the plan, section 5, adds it).
-* signoff sets the models, the temperature and .param vdd; the default below is for a hand run.
+* idd_ma is the analog core's share, averaged over ten clock periods of a transient (an operating point
+* would leave the latches undefined). The logic's share comes from the flow, apart from this figure.
 .param vdd=1.2
 .include ../ip/dac_core.spice
 .include ../ip/unit_array.spice
@@ -16,17 +10,20 @@ Bucket-Pair supply bench: supply current converting at full-scale code
 .include ../ip/meas_mux.spice
 .include ../ip/ring_osc.spice
 
-* Supply and reference: IREF from a current source from VDD, 1 MOhm beside it (the source's resistance).
+* SUPPLY AND REFERENCE
+* IREF from a current source with 1 MOhm beside it
 vdd VDD 0 {vdd}
 vss VSS 0 0
 iref VDD IREF 125u
 rref VDD IREF 1meg
 
-* Clock: 250 MHz through 50 ohm, 50 ps edges.
+* CLOCK
+* 250 MHz through 50 ohm, 50 ps edges
 vclk clk_src 0 PULSE(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 rclk clk_src CLK 50
 
-* Data: full-scale code, all 19 D pins high from a buffer through 1 kOhm each.
+* DATA
+* Full-scale code: all 19 D pins high through 1 kOhm each
 vd d_src 0 {vdd}
 rd0 d_src D_0 1k
 rd1 d_src D_1 1k
@@ -48,7 +45,8 @@ rd16 d_src D_16 1k
 rd17 d_src D_17 1k
 rd18 d_src D_18 1k
 
-* Calibration controls held low through 1 kOhm: no cell disabled, no mux tap on, ring stopped.
+* CALIBRATION CONTROLS
+* Held low through 1 kOhm: no cell disabled, no mux tap on, ring stopped
 rdis0 DIS_0 VSS 1k
 rdis1 DIS_1 VSS 1k
 rdis2 DIS_2 VSS 1k
@@ -78,10 +76,11 @@ rmux11 MUXEN_11 VSS 1k
 rmux12 MUXEN_12 VSS 1k
 rmux13 MUXEN_13 VSS 1k
 roscen OSCEN VSS 1k
-* OSC drives a logic input (a synchroniser flop, about 5 fF).
+* OSC drives a synchroniser flop, about 5 fF
 cosc OSC VSS 5f
 
-* Loads: 50 ohm and 1 pF per side to the supply.
+* LOADS
+* 50 ohm and 1 pF per side to the supply
 rlp VDD IOUTP 50
 clp VDD IOUTP 1p
 rln VDD IOUTN 50
@@ -95,8 +94,7 @@ xdut VDD VSS IREF CLK D_0 D_1 D_2 D_3 D_4 D_5 D_6 D_7 D_8 D_9 D_10 D_11 D_12 D_1
 .save i(vdd)
 .control
 tran 10p 60n 0 20p
-* Average over ten whole clock periods, 20 ns to 60 ns, after the bias has settled (a vector, since
-* par() expressions do not work in a .control meas).
+* A vector, because par() expressions fail in a .control meas
 let idd = -1000*i(vdd)
 meas tran idd_ma avg idd from=20n to=60n
 .endc

@@ -55,8 +55,9 @@ Where the design departs from the plan, the departure is in the last section.
      - CAL_START re-triggered; outputs undefined after an error; a stuck mux or aliasing ring gave a wrong
        order silently.
      - Synchronised, edge-taken CAL_START; every exit through IDLE; CAL_ERR for each error kind.
-     - ``tests/test_rtl.py`` runs error cases in Icarus; the `logic` bench (one case per error kind) is not
-       built yet (listed).
+     - ``tests/test_rtl.py`` runs error cases in Icarus. The `logic` bench runs the reset case (rows
+       ``logic_reset``, ``logic_reset_values``); its self-checking part around the model, with one case per
+       error kind, is not built yet (listed).
    * - R7
      - minor
      - Duplicate counts and equal pair sums with no tie rule: logic and reference could disagree.
@@ -77,7 +78,8 @@ Where the design departs from the plan, the departure is in the last section.
      - minor
      - Measurement headroom at ss_cold pushed the measured cell's cascode out of saturation.
      - s <= 0.30 V at ss_cold, mux <= 50 mV, diode <= 0.58 V.
-     - `osc` prints the measured cell's ``cd_s_v`` (and ``diode_vsg_v``, ``mux_drop_v``) at every corner it runs.
+     - `osc` bench, project rows ``mux_drop``, ``diode_vsg``, ``cell_source`` at ss_cold and ``cascode_room``
+       at every corner.
    * - R11
      - minor
      - The supply figure excluded the logic.
@@ -86,8 +88,9 @@ Where the design departs from the plan, the departure is in the last section.
    * - R12
      - minor
      - The ring's extremes were run by no named bench; the settling wait had no bound.
-     - As R2; the wait is a bp_cal parameter, 32 cycles.
-     - `osc` rows at the crossings; the wait is ``WAIT`` in ``rtl/bp_cal.sv``.
+     - As R2; the wait is a bp_cal parameter, 12 cycles (see the departures).
+     - `osc` rows at the crossings, and project row ``ring_wait`` (the probe starts after the mux and ring
+       have settled) at every corner.
    * - R13
      - minor
      - A wrong figure in the plan's text (1 draw in 4, not 1 in 8, fails DNL at sigma_u = 5 %).
@@ -115,8 +118,9 @@ Where the design departs from the plan, the departure is in the last section.
        cells' ground run 1.6 % low, 0.5 LSB of DNL that sorting can't correct, and `inl` passes.
      - Extract the array with resistance on VSS and the source wires, keeping 255 devices; `inl`, `settle`
        and `top` use that netlist; the model takes its cell currents from it.
-     - Not yet covered: the array is not drawn yet (listed as ``unit_array_layout`` in the pending list, with
-       this rule).
+     - The `unit_array` configuration extracts the drawn array with resistance, 255 unit devices kept: the
+       `array` bench (row ``array_carry``) and ``settle_drawn``. `inl`, `settle` and `top` take the
+       capacitance-only extraction (listed as ``array_rc_in_core``), and the model is not built yet.
    * - C2
      - serious
      - A partial calibration (CAL_N < 14) probed a new M, so fresh counts and retained ones spanned different
@@ -134,6 +138,124 @@ Where the design departs from the plan, the departure is in the last section.
      - ``benches/logic_cases.py`` (row ``cnt_b2b`` of the project's configuration), ``tests/test_rtl.py``,
        and `top` (row ``lut_tt``).
 
+Review of the first whole-circuit build
+---------------------------------------
+
+The second review read the circuits, logic, benches and sign-off files of the first whole-circuit build,
+and the plan was changed with it (L1 to L14, then F1 to F5 on the changed plan).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - L1
+     - serious
+     - ``s1_done`` stayed high after a sort, so a repeated run checked its counts against a stale median:
+       equal runs ended CAL_DONE then CAL_ERR, and a count 23 % off passed after a clean run.
+     - C_SORT1 waits for ``s1_done`` with ``sort_start`` low.
+     - Logic case ``resort`` (row ``cal_resort``); ``fault_logic`` plants the slip again.
+   * - L2
+     - serious
+     - Paths over the 4 ns period at the slow library: the median check, S_SUM, the divider's two steps.
+     - Register and pipeline them.
+     - Not yet covered: the flow is not built (listed as ``flow``).
+   * - L3
+     - serious
+     - The falling-edge window state is handed to rising-edge logic half a period later.
+     - Register the window's end and count in the rising domain.
+     - Not yet covered: the flow is not built (listed).
+   * - L4
+     - serious
+     - About 1,535 flip-flops clocked at 250 MHz would draw about 11 mA.
+     - Clock gating with sg13g2_lgcp_1, the synchronisers, read port and D register on the free clock.
+     - Not yet covered: the gating comes with the flow (listed).
+   * - L5
+     - moderate
+     - M written through the count port on the start edge: the run used the old M.
+     - The zero test and the run's periods take the written value in that cycle.
+     - Logic case ``m_on_start`` (row ``cnt_m_on_start``).
+   * - L6
+     - serious
+     - The placement put the binary units near the centre and the half cells outside, so a VSS bowl gave
+       0.024 to 0.033 LSB of carry DNL.
+     - Binary units on pairs at the radius where the drop equals the mean, deal order reversed each round,
+       VSS fed from both sides.
+     - ``tests/test_gen_unit_array.py`` (strap model); `array` bench on the drawn array extracted with
+       resistance, row ``array_carry`` at every corner.
+   * - L7
+     - moderate
+     - `settle` took its final value 20 ns after the edge, inside the bias tail.
+     - Final value averaged over a clock period 150 ns after the edge, band checked up to it, residual at
+       20 ns printed, D launched 0.3 ns after the rising edge.
+     - `settle` at every corner; ``tests/test_settle.py`` with clock kicks inside and outside the band.
+   * - L8
+     - moderate
+     - No bench ran the DAC at full rate, where VSWL carries the switches' gate charge.
+     - A toggled case: 52 full-scale steps at the clock rate, then the last step timed.
+     - `settle` at every corner (2.25 ns at ss_cold, schematic); VSWL was left as it is.
+   * - L9
+     - moderate
+     - Tests repeated signoff's judgement, and several figures' code had no known-answer test.
+     - Pytests of judged figures removed; ``[[rebuilt]]`` for the generated files; known-answer, factor of 2,
+       both-order and garbled-input tests for every figure's code; `osc` figures computed in a tested post.
+     - ``make test``; ``[[rebuilt]]`` in both configurations; the faults.
+   * - L10
+     - moderate
+     - The reset case was judged by pytest only; headroom figures were judged by nothing.
+     - The `logic` bench prints ``unknown_outputs``; project rows for the headroom figures.
+     - Rows ``logic_reset``, ``mux_drop``, ``diode_vsg``, ``cell_source``, ``cascode_room``.
+   * - L11
+     - moderate
+     - CI took 59 minutes and 449 CPU-minutes on 8 cores.
+     - Maximum steps, saves, no repeated singles, the ramp right after CAL_DONE, a shorter wait, ``minutes``.
+     - ``.ci/run`` under ``time``, figures in the README; the 240 CPU-minute aim is listed while missed.
+   * - L12
+     - minor
+     - The cell time left out the logic's own cycles and the longer window of a weaker cell.
+     - The cell time is timed on the logic's RTL in Icarus, with the measured ring period and a cell three
+       sigma weaker than cell 0.
+     - `osc` rows ``cell_time``, ``cell_time_slow``; ``tests/test_osc.py``.
+   * - L13
+     - minor
+     - `inl` quantised every count at window phase 0.5.
+     - Window phases drawn from the seed.
+     - `inl`; ``tests/test_inl_bench.py``.
+   * - L14
+     - minor
+     - The circuit and logic faults were not built.
+     - ``fault_circuit`` (mux switches at minimum length, caught by ``mux_drop``) and ``fault_logic``.
+     - `signoff run` faults.
+   * - F1
+     - serious
+     - 240 CPU-minutes cannot be met at the measured rates.
+     - 240 stays the aim, listed while missed; the bound is 60 minutes on 8 cores.
+     - ``.ci/run``; pending row ``ci_time``.
+   * - F2
+     - serious
+     - The gate enable misses terms registered a cycle after their cause.
+     - Enable also in the cycle after any term.
+     - Not yet covered: the gating comes with the flow (listed).
+   * - F3
+     - serious
+     - Only 8 mirror pairs lie at the mean radius, and a pair there still spans 0.18 mV of a trough.
+     - Each cell's mean drop within 0.02 mV of the array's mean on a strap model, b4 on the 8 pairs.
+     - ``tests/test_gen_unit_array.py``; row ``array_carry``.
+   * - F4
+     - moderate
+     - DIS and MUXEN cannot meet a half-cycle output delay behind the gated tree.
+     - Half-cycle output delay on D alone; DIS and MUXEN a whole cycle.
+     - Not yet covered: the flow and its constraints are not built (listed).
+   * - F5
+     - minor
+     - A CPU-time choice was put under a 'tool:' row.
+     - The array is extracted with resistance; a capacitance-only fallback is a project row.
+     - `unit_array` configuration (pex with ``parasitics = "rc"``); pending row ``array_rc_in_core``.
+
 Departures from the plan
 ------------------------
 
@@ -146,7 +268,7 @@ Departures from the plan
   the logic launches new D on that same edge, so the margin is the logic's clock-to-output and the kit
   buffer's delay less the clock skew between logic and drivers. The flow's constraints must hold it with
   a hold check on D against the rising edge (the flow is not built yet; it stands in the pending list).
-- The `inl` sweep is a transient with the clock held low, each code held 10 ns (each cell alone 60 ns), not a DC sweep: the kit's
+- The `inl` sweep is a transient with the clock held low, each code held 6 ns (each cell alone 30 ns), not a DC sweep: the kit's
   rppd model stops a DC sweep of the core from converging point to point (``doc/failures.rst``).
 - `rtl/bp_cosim.sv` has two input ports (32 and 11 bits) and two output ports (32 and 29 bits), not one
   of each: ngspice's Icarus interface passes at most 32 bits a port. The deck's node lists still read as
@@ -154,3 +276,10 @@ Departures from the plan
 - The divider takes two quotient bits a cycle, 12 cycles a current, not "about 23" (``doc/failures.rst``).
 - `top` writes M with its 12 counts, as a user restoring saved counts would (C2), so its run has no probe;
   the probe is exercised by the `osc` bench's emulation and by the logic's tests.
+- The settling wait before a count is 12 cycles (48 ns), not 32: the `osc` bench shows the mux and ring
+  settled to a quarter of a count step about 15 ns after the select at every corner (row ``ring_wait``).
+- The drawn array's drain wires are not of equal length. Each cell's trunk is as wide as its weight, so
+  every unit sees about the same drop along its drain wire (``layout/unit_array.py``).
+- `inl`, `settle`, `top`, `osc` and `supply` run on the drawn array extracted with capacitance only. With
+  its resistance a step of the core costs about seven times as much; the `unit_array` configuration
+  judges the array with resistance (`array`, and `settle` with the single step alone).

@@ -146,3 +146,97 @@ leave about 0.1 % of a half cell's current in the reading, a share of the cells'
 
 *Fix:* the single-cell patterns, on which the order rests, are held 60 ns; the 256-code sweeps keep 10 ns,
 where 30 ns moved the INL after calibration of that seed by 0.011 LSB (``measure/inl_bench.py``).
+
+A repeated run checked its counts against a stale median
+--------------------------------------------------------
+*Seen:* in the logic case ``resort`` two equal CAL_N = 1 runs in a row, with cells 6 and 7 at 700 among
+counts of 850, ended CAL_DONE and then CAL_ERR; and counts with cell 1 23 % above the median passed the
+check after a clean run, though they fail it from reset (``resort_err`` = 3).
+
+*Cause:* bp_cal enters C_SORT1 on the edge that raises ``sort_start``. At the next edge ``s1_done`` still
+held the previous sort's flag, so the counts were checked against the median of a sort that had just
+restarted.
+
+*Fix:* C_SORT1 waits for ``s1_done`` with ``sort_start`` low (``rtl/bp_cal.sv``). Row ``cal_resort``
+keeps the case, and ``fault_logic`` puts the slip back.
+
+M written on the start edge was not the M of the run
+----------------------------------------------------
+*Seen:* in the logic case ``m_on_start`` a count-port write of M = 10 on the edge that took CAL_START let
+cells 0 and 1 be counted over 10 periods beside counts over 11, and the run ended CAL_DONE. M = 4 written
+with the start over no stored M was refused, and M = 0 written over a stored 4 ran.
+
+*Cause:* the zero test and the run's periods read the stored M, which the same edge overwrote.
+
+*Fix:* both take the written value when the write comes on the start edge (``rtl/bp_cal.sv``). Row
+``cnt_m_on_start`` keeps the case.
+
+The reset case missed outputs without an asynchronous reset
+-----------------------------------------------------------
+*Seen:* a scratch copy of bp_lut with the reset of D removed still gave ``unknown_outputs`` = 0.
+
+*Cause:* the case sampled the outputs only after CLK edges, and D is loaded at the first edge.
+
+*Fix:* the case also samples 0.5 ns after RST_N falls, before any CLK edge. The same scratch copy then
+gives 19 unknown outputs, and one with CAL_DONE left unreset gives 1 (``benches/logic_cases_tb.sv``).
+
+settle_ns moved with the time step
+----------------------------------
+*Seen:* the toggled step read 1.034, 0.995 and 0.848 ns at 50, 20 and 10 ps maximum step (tt).
+
+*Cause:* an undershoot of 0.5 to 0.7 LSB sits near the band's edge, and at reltol 1e-4 each output node
+is solved to about 0.1 mV, a sixth of an LSB of the differential output.
+
+*Fix:* the settle deck sets reltol to 1e-5. It then reads 0.880 and 0.843 ns at both 50 and 100 ps, and
+0.882 and 0.847 ns at 10 ps (``benches/settle.sp``).
+
+Shorter inl holds saved almost nothing
+--------------------------------------
+*Seen:* cutting the sweeps from 7.6 to 3.6 us of simulated time saved 6 % of the CPU time.
+
+*Cause:* each pattern costs about 40 time points, nearly all in the first ns after D moves.
+
+*Fix:* trtol = 20 in the sweep decks (readings moved by at most 3e-5 LSB), the ring curve at a 50 ps step,
+and no repeated singles (``measure/inl_bench.py``).
+
+The top bench ran at trtol 1
+----------------------------
+*Seen:* the log says "Reducing trtol to 1 for xspice 'A' devices", and trtol set in the deck changed
+nothing.
+
+*Cause:* ngspice forces trtol to 1 wherever bridges or d_cosim are present.
+
+*Fix:* ``set xtrtol=7`` in the control block: the ramp's samples moved by at most 1e-4 LSB, the ring's
+period by 0.1 % and no count changed, for 40 % less time (``benches/gen_top.py``).
+
+Continuous tap strips hid the strap drop
+----------------------------------------
+*Seen:* the extracted array's VSS drop ranged over 45 uV where the strap model gave 290 uV.
+
+*Cause:* Magic's extraction gives tap diffusion no resistance, so each tap strip became an ideal wire
+beside its strap.
+
+*Fix:* single-contact tap islands in the straps, and a tap ring joined to the VSS bus at one point. The
+range is then 187 uV (``layout/unit_array.py``).
+
+Binary cells ran 0.1 % high on the drawn array
+----------------------------------------------
+*Seen:* ``carry_dnl_lsb`` 0.0124 at tt, over the 0.01 LSB row, with b3 to b0 0.09 to 0.14 % high.
+
+*Cause:* every cell had a 0.3 um drain trunk, so the drop along it scaled with the cell's current, and the
+units' output conductance turned it into current.
+
+*Fix:* trunk widths in proportion to the cell's weight. ``carry_dnl_lsb`` is then 0.0003 LSB
+(``layout/unit_array.py``).
+
+KLU stalled on the drawn array
+------------------------------
+*Seen:* with the drawn array extracted with capacitance, the settle deck took 259 s for its first 30 ns
+against 18 s with the schematic array, at 23 Newton iterations a time point instead of 3. With its
+resistance too, 20 ns took more than 28 minutes.
+
+*Cause:* the settle, top and inl decks had ``.option klu``. With the extracted coupling capacitors between
+the cells' drain nodes and VBN (up to 93 fF) it needs many more iterations; the default solver does not
+(17.8 s for the same 30 ns).
+
+*Fix:* no deck uses KLU.

@@ -1,0 +1,73 @@
+Circuit notes
+=============
+
+These notes keep the operating points and the reasoning behind the analog blocks' sizes. Figures are
+from hand runs of the named bench on the schematic, with no mismatch, unless a sign-off run is named.
+
+Cell: cascode and switch pair
+-----------------------------
+
+Every cell is a cascode over its units' common drain ``s`` and a differential pair of switches over the
+cascode's drain ``cd``. Widths scale with the cell's units n, as n fingers of the unit width. The
+drivers swing the switch gates from VSWL to VDD, so the off switch sits well below threshold and the on
+switch stays saturated with its drain at VDD - 0.2 V or higher.
+
+Operating points with the bias block, all cells on and the output at VDD - 0.2 V:
+
+============================ ======= ======= ======== =========== ============== ============
+corner                       s (V)   cd (V)  cd - s   unit Vdsat  cascode Vdsat  switch Vgs
+============================ ======= ======= ======== =========== ============== ============
+tt, 1.2 V, 27 C              0.331   0.687   0.357    0.209       0.146          0.513
+ss, 1.08 V, -40 C            0.246   0.497   0.251    0.174       0.124          0.583
+ss, 1.08 V, 85 C             0.337   0.559   0.222    0.248       0.170          0.521
+ff, 1.32 V, 85 C             0.416   0.875   0.459    0.243       0.166          0.445
+============================ ======= ======= ======== =========== ============== ============
+
+At ss, -40 C the cascode has 27 mV over its Vdsat + 0.1 V. The unit carries 15.81 uA at tt and 15.70 uA
+at ss, -40 C.
+
+Measurement mux
+---------------
+
+While half cell i is measured, DIS_i holds both of its switches off, so its whole current flows through
+mux switch i into the ring's PMOS diode, and cd_i sits at MEAS less the switch's drop. The drop at
+250 uA is 39 mV at ss, -40 C, 48 mV at tt, 52 mV at ss, 85 C and 61 mV at ff, 85 C, 1.32 V, where the
+headroom is larger. The budget of 50 mV holds at ss, -40 C, where the headroom is least.
+
+The 13 off switches leak 1.3 nA from MEAS at ff, 85 C, 1.32 V, mostly junction leakage: 5e-6 of a cell
+against the 1e-4 allowed. It is the same for every measured cell, so it cancels in the sort. Each switch
+adds about 25 fF to its cd node.
+
+Ring oscillator
+---------------
+
+Each of the five stages is an inverter starved on both edges by mirrors of the input diode at 1/8 of
+its current (about 31 uA), ramping a MIM load, and an unstarved inverter that restores the ramp to a
+sharp edge at its own switching point. The period is T = 5*C*VDD/Is, inversely proportional to the
+cell's current. T also follows VDD and the MIM's corner, which is why the logic's probe of the first
+cell sets the window's length in periods for each run.
+
+OSCEN low stops the ring with every stage node held high and every branch cut off, and pulls MEAS to
+VDD. The stopped ring leaks 3.7 nA at tt and 0.18 uA at ff, 85 C, 1.32 V.
+
+The count's sensitivity to current, S = -(dT/T)/(dI/I), is 0.87 at tt, 0.80 at ss, -40 C, 1.08 V,
+0.75 at ss, 85 C, 1.08 V and 0.92 at ff, 85 C, 1.32 V (`osc` bench). The ring alone with an ideal
+current into MEAS gives the same. It falls short of the plan's 0.9 for two reasons:
+
+- A mirror in this kit passes about 0.96 of a relative change (gds/gm of the diode about 0.04), and the
+  NMOS path has two mirrors.
+- The restoring inverter lags a slow ramp, and the lag grows as the ramp slows.
+
+No row bounds S itself. With it, the count step 1/(N*S) at N = 850 stays at 0.13 to 0.16 %, within the
+0.25 % of row 4.
+
+Bias
+----
+
+IREF runs into a replica of 8 units with its own cascode, so a unit carries IREF/8. VBC comes from a
+triode device of the unit's length under a cascode-density device, so s tracks the unit's Vdsat over
+temperature. VSWL comes from a wide NMOS diode whose gate sits one rppd drop above its drain. All branch
+currents come from IREF through mirrors: the bias has no self-biased loop and no feedback amplifier.
+
+At ff, 85 C the replica's cascode is in triode (VBN - sr is 51 mV), so the units carry 2 % more than
+the replica. This is a full-scale gain error, equal in every cell.
