@@ -62,14 +62,14 @@ inl settle osc supply logic_cases logic: deps rtl layout
 array: deps layout
 	signoff sim signoff/unit_array.toml array --corner tt
 
-# Each block's shortest bench at the crossings of the specification's ranges, outside CI; inl with one
-# seed. Results go into doc/crossings.rst by hand, with the commit and the date. About 40 minutes on 8 cores.
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI; inl with two
+# seeds. Results go into doc/crossings.rst by hand, with the commit and the date. About 40 minutes on 8 cores.
 CROSS := benches/crossings.toml
 crossings: deps rtl layout
 	mkdir -p $(BUILD)/crossings
 	-for at in "ss_cold 1.32" "ss_hot 1.32" "ff_hot 1.08" "tt 1.08" "tt 1.32" "ss_cold_bcs 1.08" "ff_hot_wcs 1.32"; do \
 	  set -- $$at; \
-	  signoff sim $(CROSS) osc settle inl --corner $$1 --at vdd=$$2 --samples 1 --out $(BUILD)/crossings/$$1_$$2 \
+	  signoff sim $(CROSS) osc settle inl --corner $$1 --at vdd=$$2 --samples 2 --out $(BUILD)/crossings/$$1_$$2 \
 	    > $(BUILD)/crossings/$$1_$$2.log 2>&1 & \
 	done; \
 	signoff sim $(CROSS) top --corner tt --at vdd=1.08,1.32 --out $(BUILD)/crossings/top > $(BUILD)/crossings/top.log 2>&1; \

@@ -71,3 +71,26 @@ currents come from IREF through mirrors: the bias has no self-biased loop and no
 
 At ff, 85 C the replica's cascode is in triode (VBN - sr is 51 mV), so the units carry 2 % more than
 the replica. This is a full-scale gain error, equal in every cell.
+
+Unit array
+----------
+
+The 255 units and 69 dummies sit on an 18 x 18 grid (92 um x 156 um), each unit its own device. Every
+position is paired with its point mirror, and both go to one cell, so a linear gradient cancels in every
+cell. b0 sits beside the centre dummy, and b4 takes the 8 pairs at the mean squared radius. The other pairs
+are dealt from the centre outwards in an order reversed every round, then swapped between cells until each
+cell's mean VSS drop, in a strap model of the drawn VSS (Metal1 straps fed from both sides by stacked side
+buses, the kit's typical sheet resistances), lies within 5 uV of the array's mean. The rule is 20 uV, about
+0.02 % of a unit; ``tests/test_gen_unit_array.py`` checks it.
+
+Rows come in pairs about a shared drain channel with a track for VBN and one for each cell. The drain
+trunks run to ports on the bottom edge and are as wide as their cell's weight, so every unit sees about the
+same drop along its drain wire. They are not of equal length.
+
+Magic's extraction makes the stacked side buses stiffer than the strap model does: the vertical bowl is
+about 25 uV against 110 uV. In the extracted network every cell lies within 18 uV of the mean except b0,
+53 uV above it. b0 then runs 0.056 % low at tt, about 0.0006 LSB, and the `array` bench's carry DNL stays
+at 0.0002 to 0.0004 LSB over the corners against its 0.01 LSB row.
+
+The drain tracks of neighbouring cells couple by up to 52 fF, and a cell's drain to VBN by up to 94 fF
+(capacitance-only extraction). The extracted drain capacitance is 122 to 195 fF a half cell.
