@@ -3,7 +3,7 @@ CONFIG := signoff/bucket_pair.toml
 BUILD  := build
 RTL    := rtl/bp_div.sv rtl/bp_meas.sv rtl/bp_sort3s.sv rtl/bp_lut.sv rtl/bp_cal.sv rtl/bp_top.sv rtl/bp_cosim.sv
 
-.PHONY: build deps rtl layout layout_png generate test top inl settle osc supply logic_cases logic array crossings clean
+.PHONY: build deps rtl layout layout_png generate test top inl settle osc count_pair supply logic_cases logic array crossings clean
 
 build: deps rtl generate layout
 
@@ -59,22 +59,32 @@ top: deps rtl layout
 inl settle osc supply logic_cases logic: deps rtl layout
 	signoff sim $(CONFIG) $@ --corner tt
 
+count_pair: deps rtl layout
+	signoff sim $(CONFIG) $@ --corner ss_hot --samples 5
+
 array: deps layout
 	signoff sim signoff/unit_array.toml array --corner tt
 
-# Each block's shortest bench at the crossings of the specification's ranges, outside CI; inl with two
-# seeds. Results go into doc/crossings.rst by hand, with the commit and the date. About 40 minutes on 8 cores.
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI: osc and settle
+# nominal, inl with two seeds (signoff sim takes no single sample), top at tt at both supplies. Three
+# rounds keep the load near the core count, so that no run meets its time-out. Results go into
+# doc/crossings.rst by hand, with the commit and the date. About 40 minutes on 8 cores.
 CROSS := benches/crossings.toml
+CROSSINGS := ss_cold:1.32 ss_hot:1.32 ff_hot:1.08 tt:1.08 tt:1.32 ss_cold_bcs:1.08 ff_hot_wcs:1.32
 crossings: deps rtl layout
 	mkdir -p $(BUILD)/crossings
-	-for at in "ss_cold 1.32" "ss_hot 1.32" "ff_hot 1.08" "tt 1.08" "tt 1.32" "ss_cold_bcs 1.08" "ff_hot_wcs 1.32"; do \
-	  set -- $$at; \
-	  signoff sim $(CROSS) osc settle inl --corner $$1 --at vdd=$$2 --samples 2 --out $(BUILD)/crossings/$$1_$$2 \
-	    > $(BUILD)/crossings/$$1_$$2.log 2>&1 & \
-	done; \
-	signoff sim $(CROSS) top --corner tt --at vdd=1.08,1.32 --out $(BUILD)/crossings/top > $(BUILD)/crossings/top.log 2>&1; \
-	wait
-	tail -n 40 $(BUILD)/crossings/*.log
+	-for at in $(CROSSINGS); do \
+	  corner=$${at%:*}; vdd=$${at#*:}; \
+	  signoff sim $(CROSS) osc settle --corner $$corner --at vdd=$$vdd --samples 0 \
+	    --out $(BUILD)/crossings/$${corner}_$$vdd > $(BUILD)/crossings/$${corner}_$$vdd.log 2>&1 & \
+	done; wait
+	-for at in $(CROSSINGS); do \
+	  corner=$${at%:*}; vdd=$${at#*:}; \
+	  signoff sim $(CROSS) inl --corner $$corner --at vdd=$$vdd --samples 2 \
+	    --out $(BUILD)/crossings/inl_$${corner}_$$vdd > $(BUILD)/crossings/inl_$${corner}_$$vdd.log 2>&1 & \
+	done; wait
+	-signoff sim $(CROSS) top --corner tt --at vdd=1.08,1.32 --out $(BUILD)/crossings/top > $(BUILD)/crossings/top.log 2>&1
+	grep -h -e '^row' -e 'failed' -e 'finished' $(BUILD)/crossings/*.log
 
 clean:
 	rm -rf $(BUILD)

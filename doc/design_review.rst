@@ -256,6 +256,18 @@ and the plan was changed with it (L1 to L14, then F1 to F5 on the changed plan).
      - The array is extracted with resistance; a capacitance-only fallback is a project row.
      - `unit_array` configuration (pex with ``parasitics = "rc"``); pending row ``array_rc_in_core``.
 
+Measuring headroom at ss_hot
+----------------------------
+
+The second review found that while a half cell is counted at ss_hot its cascode keeps only cd - s = 0.17 V,
+about its Vdsat, which misses R10's rule, and estimated that the part of the error that varies from cell to
+cell stays within 0.25 to 0.45 of a count. The design keeps the headroom and holds the error by a row. The
+`count_pair` bench counts half cells 0 and 1 at one M through the mux and ring, reads each cell's operating
+current from its own loads at VDD - 0.1 V, and prints how far cell 1's count lies from the count that the
+two operating currents and the ring's measured sensitivity give. Over 5 mismatch seeds at ss_hot it is at
+most 0.071 count (``signoff sim signoff/bucket_pair.toml count_pair --corner ss_hot --samples 5``, on the
+drawn array, 2026-12-23), against the project row ``count_pair`` of 0.1 count.
+
 Departures from the plan
 ------------------------
 
