@@ -1,5 +1,4 @@
 Bucket-Pair osc bench: one half cell measured through the mux by the ring oscillator
-* measure/osc.py reads the two records written here and prints the figures.
 .param vdd=1.2
 .param irefv=125u
 .include ../ip/unit_array.spice

@@ -26,6 +26,30 @@ ff, 1.32 V, 85 C             0.416   0.875   0.459    0.243       0.166         
 At ss, -40 C the cascode has 27 mV over its Vdsat + 0.1 V. The unit carries 15.81 uA at tt and 15.70 uA
 at ss, -40 C.
 
+Switch driver
+-------------
+
+Each driver is one latch, transparent while CLK is low and holding while it is high. The logic launches D
+on the rising edge and D is still before the falling edge (design review R9), so every latch opens at the
+falling edge onto still data and all 19 drivers switch together. They hold through the rising edge while
+the logic changes D. With CLK held low the latch is transparent, and a static code sweep needs no clock.
+
+True and complement are latched side by side through equal transmission gates, so GP and GN leave on the
+same edge through equal paths. Two NAND gates add DIS, and the output stage swings the switch gates from
+VSWL to VDD. GP is high for D = 1 (current to IOUTP), GN for D = 0, and DIS = 1 puts both at VSWL, so the
+cell steers to neither side while it is measured.
+
+The raised low level keeps the off switch well below threshold while the gate swings less than rail to
+rail, so it couples less charge into cd and the outputs, and the switch turns on sooner. The crossing
+point is high: the PMOS pulls up with a full VDD of Vsg while the NMOS pulls down to VSWL with body
+effect, so the rising gate passes the falling one above mid-swing and cd always has a conducting switch.
+
+The output stage is W = 0.4 um + n x 0.4 um (PMOS) and 0.2 um + n x 0.5 um (NMOS) for a cell of n units.
+A first cut at 0.12 um and 0.04 um a unit left the falling gate 3 ns long at ss, -40 C. Logic devices
+are 0.3 um NMOS and 0.6 um PMOS at L = 0.13 um unless stated. Whatever the operating point leaves in the
+latch is overwritten in the first low half period of the clock, so benches run the clock for some periods
+before they measure.
+
 Measurement mux
 ---------------
 
@@ -69,8 +93,30 @@ triode device of the unit's length under a cascode-density device, so s tracks t
 temperature. VSWL comes from a wide NMOS diode whose gate sits one rppd drop above its drain. All branch
 currents come from IREF through mirrors: the bias has no self-biased loop and no feedback amplifier.
 
-At ff, 85 C the replica's cascode is in triode (VBN - sr is 51 mV), so the units carry 2 % more than
-the replica. This is a full-scale gain error, equal in every cell.
+The bias draws IREF (125 uA from the bench's source), 31 uA for the mirror reference, 31 uA for the
+VBC stack and 62.5 uA for the VSWL diode. Its operating points, from hand runs on the schematic:
+
+============================ ======== ======== ======== ========== =============
+corner                       VBN (V)  VBC (V)  s (V)    unit (uA)  s - Vdsat (mV)
+============================ ======== ======== ======== ========== =============
+tt, 1.2 V, 27 C              0.445    0.776    0.331    15.81      121
+ss, 1.08 V, -40 C            0.501    0.773    0.246    15.70      72
+ss, 1.08 V, 85 C                                        15.73      90
+ff, 1.32 V, 85 C                                        16.09      173
+============================ ======== ======== ======== ========== =============
+
+Of the unit's current 0.6 to 0.7 % comes from the bench source's 1 MOhm. The triode device's Vds sets s,
+and it rises with temperature as the unit's Vdsat does, since both follow 1/sqrt(beta). VSWL sits at
+0.21 V at tt, 0.29 V at ss, -40 C and 0.14 V at ff, 85 C.
+
+At ff, 85 C the replica's cascode is in triode (VBN - sr is 51 mV, VBN only 0.39 V), so sr sits 74 mV below
+the cells' s and the units carry 2 % more than the replica. This is a full-scale gain error, equal in every
+cell, and no row bounds the full-scale current.
+
+With a plain VSWL diode (0.40 V at ss, -40 C, 1.08 V) the drivers' pull-down NMOS kept about 0.1 V of
+overdrive, and nearly none while VSWL bumped after a step, so the falling switch gate took 3 ns. The rppd
+drop in the diode's gate lowers VSWL by about 0.1 V. After a full-scale step the 0.15 V bump on VSWL decays
+in about 5 ns, and at ss, -40 C the off switches still sit 0.6 V below their threshold.
 
 Unit array
 ----------

@@ -1,7 +1,5 @@
-* Cell of n units: cascode and differential switch pair
 .subckt cell_sw VSS s VBC GP GN IOUTP IOUTN cd n=16
-* Each device is n fingers of its w0 with shared diffusions:
-* as = ad = n*w0*0.19u + w0*0.15u, ps = pd = n*w0 + (n+1)*0.38u.
+* n fingers of w0 a device, shared diffusions
 .param w0c=3u lc=0.3u w0s=6u ls=0.13u
 
 * CASCODE

@@ -1,23 +1,17 @@
-* dac_core: the Bucket-Pair DAC's analog core. It holds instances of the leaf blocks and the estimated
-* wire loads between them (cw_*); it defines no subcircuit. Benches .include it after the leaves.
-*
-* D_0..D_13   half cells h0..h13 (16 LSB each); D_14..D_18 binary b0..b4 (1, 2, 4, 8, 16 LSB)
-* DIS_i       half cell i on neither side (measured); the binary cells have no DIS (tied to VSS)
-* MUXEN_i     connects half cell i's cascode drain cd_i to the ring oscillator's input MEAS
-* Wire-load estimates: about 0.2 fF/um of Metal2/3 over the array and its routing channel; the array
-* is about 60 um x 60 um with its dummies, the driver row sits beside the switch row.
 .subckt dac_core VDD VSS IREF CLK D_0 D_1 D_2 D_3 D_4 D_5 D_6 D_7 D_8 D_9 D_10 D_11 D_12 D_13 D_14
 + D_15 D_16 D_17 D_18 DIS_0 DIS_1 DIS_2 DIS_3 DIS_4 DIS_5 DIS_6 DIS_7 DIS_8 DIS_9 DIS_10 DIS_11
 + DIS_12 DIS_13 MUXEN_0 MUXEN_1 MUXEN_2 MUXEN_3 MUXEN_4 MUXEN_5 MUXEN_6 MUXEN_7 MUXEN_8 MUXEN_9
 + MUXEN_10 MUXEN_11 MUXEN_12 MUXEN_13 OSCEN OSC IOUTP IOUTN
 
-* Bias: IREF (8 LSB) sets VBN for the units, VBC for the cascodes and VSWL, the drivers' raised low level.
+* BIAS
 xbias VDD VSS IREF VBN VBC VSWL bias
 
-* The 255 unit sources, each its own device, in one array block.
+
+* UNIT SOURCES
 xarray VSS VBN s_h0 s_h1 s_h2 s_h3 s_h4 s_h5 s_h6 s_h7 s_h8 s_h9 s_h10 s_h11 s_h12 s_h13 s_b4 s_b3 s_b2 s_b1 s_b0 unit_array
 
-* Cascode and switch pairs, one for each cell; n is the cell's weight in units.
+
+* CASCODES AND SWITCHES
 xsw_h0 VSS s_h0 VBC gp_h0 gn_h0 IOUTP IOUTN cd_0 cell_sw n=16
 xsw_h1 VSS s_h1 VBC gp_h1 gn_h1 IOUTP IOUTN cd_1 cell_sw n=16
 xsw_h2 VSS s_h2 VBC gp_h2 gn_h2 IOUTP IOUTN cd_2 cell_sw n=16
@@ -38,7 +32,9 @@ xsw_b2 VSS s_b2 VBC gp_b2 gn_b2 IOUTP IOUTN cd_b2 cell_sw n=4
 xsw_b3 VSS s_b3 VBC gp_b3 gn_b3 IOUTP IOUTN cd_b3 cell_sw n=8
 xsw_b4 VSS s_b4 VBC gp_b4 gn_b4 IOUTP IOUTN cd_b4 cell_sw n=16
 
-* Latched low-swing drivers, all taking D on the falling CLK edge.
+
+* DRIVERS
+* The binary cells have no DIS
 xdrv_h0 VDD VSS VSWL CLK D_0 DIS_0 gp_h0 gn_h0 sw_driver n=16
 xdrv_h1 VDD VSS VSWL CLK D_1 DIS_1 gp_h1 gn_h1 sw_driver n=16
 xdrv_h2 VDD VSS VSWL CLK D_2 DIS_2 gp_h2 gn_h2 sw_driver n=16
@@ -59,12 +55,14 @@ xdrv_b2 VDD VSS VSWL CLK D_16 VSS gp_b2 gn_b2 sw_driver n=4
 xdrv_b3 VDD VSS VSWL CLK D_17 VSS gp_b3 gn_b3 sw_driver n=8
 xdrv_b4 VDD VSS VSWL CLK D_18 VSS gp_b4 gn_b4 sw_driver n=16
 
-* Measurement: the mux takes the selected half cell's cascode drain to the ring's input.
+
+* MEASUREMENT
 xmux cd_0 cd_1 cd_2 cd_3 cd_4 cd_5 cd_6 cd_7 cd_8 cd_9 cd_10 cd_11 cd_12 cd_13 MUXEN_0 MUXEN_1 MUXEN_2 MUXEN_3 MUXEN_4 MUXEN_5 MUXEN_6 MUXEN_7 MUXEN_8 MUXEN_9 MUXEN_10 MUXEN_11 MUXEN_12 MUXEN_13 MEAS VSS meas_mux
 xring VDD VSS MEAS OSCEN OSC ring_osc
 
-* Estimated wire loads between blocks.
-* Cascode drains to the mux, along the switch row and into the mux, about 100 um.
+
+* WIRE LOADS
+* At about 0.2 fF/um of Metal2 and Metal3. Cascode drains to the mux, about 100 um
 cw_cd_0 cd_0 VSS 20f
 cw_cd_1 cd_1 VSS 20f
 cw_cd_2 cd_2 VSS 20f
@@ -79,7 +77,7 @@ cw_cd_10 cd_10 VSS 20f
 cw_cd_11 cd_11 VSS 20f
 cw_cd_12 cd_12 VSS 20f
 cw_cd_13 cd_13 VSS 20f
-* Driver outputs to switch gates, about 30 um each.
+* Driver outputs to switch gates, about 30 um
 cw_gp_h0 gp_h0 VSS 6f
 cw_gn_h0 gn_h0 VSS 6f
 cw_gp_h1 gp_h1 VSS 6f
@@ -118,17 +116,17 @@ cw_gp_b3 gp_b3 VSS 6f
 cw_gn_b3 gn_b3 VSS 6f
 cw_gp_b4 gp_b4 VSS 6f
 cw_gn_b4 gn_b4 VSS 6f
-* Output trunks along the switch row to the pads, about 200 um each.
+* Output trunks to the pads, about 200 um
 cw_ioutp IOUTP VSS 40f
 cw_ioutn IOUTN VSS 40f
-* Clock spine along the driver row, about 250 um.
+* Clock spine along the driver row, about 250 um
 cw_clk CLK VSS 50f
-* Bias lines across the array and the switch row, about 300 um each.
+* Bias lines, about 300 um
 cw_vbn VBN VSS 60f
 cw_vbc VBC VSS 60f
 cw_vswl VSWL VSS 60f
-* Mux output to the ring, about 50 um.
+* Mux output to the ring, about 50 um
 cw_meas MEAS VSS 10f
-* Ring output to the edge of the core, where the logic's input buffer sits, about 50 um.
+* Ring output to the logic's input buffer, about 50 um
 cw_osc OSC VSS 10f
 .ends dac_core

@@ -1,12 +1,9 @@
-* Measurement mux: one NMOS pass switch a half cell, cd_i to MEAS
 .subckt meas_mux cd_0 cd_1 cd_2 cd_3 cd_4 cd_5 cd_6 cd_7 cd_8 cd_9 cd_10 cd_11 cd_12 cd_13
 + MUXEN_0 MUXEN_1 MUXEN_2 MUXEN_3 MUXEN_4 MUXEN_5 MUXEN_6 MUXEN_7 MUXEN_8 MUXEN_9 MUXEN_10
 + MUXEN_11 MUXEN_12 MUXEN_13 MEAS VSS
-* The on switch works at the edge of saturation with little overdrive, so it is sized on that
-* overdrive. 40 um / 0.3 um (8 fingers of 5 um): 39 mV at 250 uA at ss, -40 C, against 50 mV.
-* L = 0.3 um, not 0.13 um, because the short device's higher threshold costs more than its
-* length saves (10 to 30 um at 0.13 um dropped 175 to 101 mV).
-* Shared diffusions: as = ad = W*0.19u + 5u*0.15u, ps = pd = W + 9*0.38u.
+* SWITCHES
+* 40 um / 0.3 um in 8 fingers: 39 mV at 250 uA at ss_cold. At 0.13 um the higher threshold costs
+* more than the length saves (10 to 30 um dropped 175 to 101 mV).
 xsw0 MEAS MUXEN_0 cd_0 VSS sg13_lv_nmos w=40u l=0.3u ng=8 as=8.35p ad=8.35p ps=43.42u pd=43.42u
 xsw1 MEAS MUXEN_1 cd_1 VSS sg13_lv_nmos w=40u l=0.3u ng=8 as=8.35p ad=8.35p ps=43.42u pd=43.42u
 xsw2 MEAS MUXEN_2 cd_2 VSS sg13_lv_nmos w=40u l=0.3u ng=8 as=8.35p ad=8.35p ps=43.42u pd=43.42u
@@ -22,7 +19,7 @@ xsw11 MEAS MUXEN_11 cd_11 VSS sg13_lv_nmos w=40u l=0.3u ng=8 as=8.35p ad=8.35p p
 xsw12 MEAS MUXEN_12 cd_12 VSS sg13_lv_nmos w=40u l=0.3u ng=8 as=8.35p ad=8.35p ps=43.42u pd=43.42u
 xsw13 MEAS MUXEN_13 cd_13 VSS sg13_lv_nmos w=40u l=0.3u ng=8 as=8.35p ad=8.35p ps=43.42u pd=43.42u
 * WIRE LOADS
-* MEAS bus along the switches, about 100 um; gate lines about 10 um each.
+* MEAS bus about 100 um, gate lines about 10 um
 cw_meas_bus MEAS VSS 20f
 cw_muxen_0 MUXEN_0 VSS 2f
 cw_muxen_1 MUXEN_1 VSS 2f

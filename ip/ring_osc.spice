@@ -1,20 +1,12 @@
-* Current-starved ring oscillator run by the selected half cell's current
 .subckt ring_osc VDD VSS MEAS OSCEN OSC
-* Period T = 5*C*VDD/Is with Is = I(MEAS)/8, about 25 ns at 250 uA (tt). The restoring inverter after
-* each starved stage gives the next stage a sharp edge at a threshold that does not move with Is, so
-* T follows 1/I. Single fingers: as = ad = W*0.34u, ps = pd = 2*(W + 0.34u); with fingers,
-* as = ad = W*0.19u + w_finger*0.15u, ps = pd = W + (ng+1)*0.38u.
-
 * INPUT DIODE
-* 96 um / 0.3 um: Vsg 0.573 V at 250 uA at ss, -40 C, under the 0.58 V budget. Wider would raise
-* MEAS and starve the mux switch of gate drive; L = 0.3 um for a steady 1:8 mirror.
+* 96 um / 0.3 um: Vsg 0.573 V at 250 uA at ss_cold. L = 0.3 um for a steady 1:8 mirror.
 xmd MEAS MEAS VDD VDD sg13_lv_pmos w=96u l=0.3u ng=16 as=19.14p ad=19.14p ps=102.5u pd=102.5u
-* Holds MEAS at VDD while stopped, so no mux tap can see a floating node
+* MEAS held at VDD while stopped
 xmpu MEAS OSCEN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * NMOS STARVING BIAS
-* 1:8 PMOS mirror into a 2 um / 2 um NMOS diode; the long device loses least sensitivity
-* (0.97 of a relative change against 0.95 for 6 um / 0.5 um).
+* 1:8 mirror into a long NMOS diode, which passes 0.97 of a relative change (0.95 at 6 um / 0.5 um)
 xmpf ng MEAS VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=3.18p ad=3.18p ps=13.14u pd=13.14u
 xmnd ng ng VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnoff ng oscb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -24,11 +16,9 @@ xmion oscb OSCEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xmiop oscb OSCEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * STAGES
-* Starving PMOS 12 um / 0.3 um (1/8 of the diode), starving NMOS 2 um / 2 um (1:1 with its diode).
-* Switching devices 2 um and 1 um at minimum L sit above the starving devices as cascodes.
-* MIM 8 um x 8 um (96 fF) sets about 40 MHz at tt. Restoring inverter 4 um / 8 um: a minimum one lags
-* the slow ramp and gave S = 0.80 against 0.86. The stop switch holds c(k) high while OSCEN is low.
-* Stage 1 is closed by the extra inverter y5 -> y5b, which makes the count of inversions odd.
+* Starving devices at 1/8 of the diode (PMOS) and 1:1 (NMOS), switching devices above them.
+* MIM 8 um x 8 um sets about 40 MHz at tt. A minimum restoring inverter lags the slow ramp (S 0.80
+* against 0.86 with 4 um / 8 um). The extra inverter y5 -> y5b makes the inversions odd.
 xsp1 p1 MEAS VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=3.18p ad=3.18p ps=13.14u pd=13.14u
 xip1 c1 y5b p1 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xin1 c1 y5b n1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -77,14 +67,13 @@ xmxn y5b y5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 xmxp y5b y5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * OUTPUT BUFFER
-* y3 already has sharp edges; two inverters drive a logic input and its wire.
 xmb1n ob y3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmb1p ob y3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmb2n OSC ob VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmb2p OSC ob VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * WIRE LOADS
-* Mirror gate lines along the stages, about 80 um each; stage nodes about 20 um, restored nodes 10 um.
+* Mirror gates about 80 um, stage nodes 20 um, restored nodes 10 um
 cw_mg MEAS VSS 16f
 cw_ng ng VSS 16f
 cw_c1 c1 VSS 4f

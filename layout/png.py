@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Writes a PNG of a layout with the kit's layer colours.
-
-    python3 layout/png.py GDS PNG
-"""
-
 import os
 import sys
 from pathlib import Path
@@ -11,12 +6,13 @@ from pathlib import Path
 import klayout.lay as lay
 
 WIDTH = 700                         # pixels; the height follows the cell's aspect
+USAGE = "usage: python3 layout/png.py GDS PNG"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     gds, png = Path(argv[0]), Path(argv[1])
     if not gds.is_file():
         raise SystemExit(f"layout/png.py: no layout at {gds}: run make layout")

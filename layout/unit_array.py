@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Draws the unit array of Bucket-Pair in IHP SG13G2 with klayout.db, from the placement and geometry of
-ip/gen_unit_array.py.
-
-    python3 layout/unit_array.py [GDS]        default: build/layout/unit_array.gds
-"""
-
 import os
 import sys
 from pathlib import Path
@@ -40,6 +34,7 @@ RING_GAP = 1.0
 # of a pair share a channel and a column, so their stubs must not meet.
 STUB_A = 0.9
 STUB_B = 1.8
+USAGE = "usage: python3 layout/unit_array.py [GDS]  (default build/layout/unit_array.gds)"
 
 
 def kit_library():
@@ -250,7 +245,7 @@ def draw(db):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) > 1 or (argv and argv[0].startswith("-")):
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     target = Path(argv[0]) if argv else ROOT / "build" / "layout" / "unit_array.gds"
     layout = draw(kit_library())
     target.parent.mkdir(parents=True, exist_ok=True)

@@ -1,18 +1,3 @@
-"""Static cell currents of the unit array: each cell's deviation from its weight, and the DNL at the carries.
-
-Reads array.dat, which benches/array.sp writes in its run folder ($SIGNOFF_DIR, or the folder given as the
-first argument): a header of vector names and one row of values, with the current i(vs_CELL) of each of the
-19 cells. Each cell is compared with its weight times the array's mean unit (the total over 255).
-
-The carry k (k = 1..7) goes from code 32k - 1 (k - 1 pairs and every binary cell) to code 32k (k pairs):
-its DNL is (pair - binary cells) / LSB - 1, with the end-point LSB = total / 255. The mean over the seven
-carries takes the mean pair, so it does not depend on the order of the pairs; its magnitude is
-carry_dnl_lsb. carry_dnl_worst_lsb is the largest magnitude in the natural order, pairs (h0, h1) to
-(h12, h13).
-
-    python3 -m measure.array [RUN_FOLDER]
-"""
-
 import os
 import sys
 from pathlib import Path

@@ -1,11 +1,3 @@
-"""From a cell's current to the count that the logic would store, through the ring's simulated curve.
-
-The ring's period follows a power law of its input current over the few per cent that the cells span:
-T(I) = T0 * (I / I0) ** (-S), fitted in log-log through periods simulated at a few currents. The logic counts
-both clock edges over M periods (the plan, section 4): c = 2 * f_ref * M * T. The probe counts M0 = 8 periods
-of the first measured cell, c0, and M = floor(M0 * N_TARGET / c0), clamped to 1..127.
-"""
-
 import math
 
 import numpy as np

@@ -1,10 +1,3 @@
-"""End-point INL and DNL of a static code sweep.
-
-The line runs through the first and last codes; one LSB is (y[last] - y[0]) / (codes - 1), whatever the
-sign of the transfer (the differential output voltage falls as the code rises). INL[k] is the distance of
-y[k] from that line in LSB; DNL[k] is the step from code k - 1 to code k, less one LSB.
-"""
-
 import numpy as np
 
 

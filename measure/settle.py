@@ -1,17 +1,3 @@
-"""Settling time of the full-scale step, from the settle bench's waveforms.
-
-    python3 -m measure.settle [--single] [RUN_FOLDER]       (signoff runs it with SIGNOFF_DIR set)
-
-benches/settle.sp writes settle.dat (time, v(clk), v(d_0), vdiff). The record holds two steps of code
-0 to 255: the first rise of D, from rest, and the last rise of D, after at least 50 full-rate toggles.
-Each is timed from the falling CLK edge that latches it. With --single the record (benches/settle_step.sp)
-must hold the first step alone, which is then the only one timed. The final value is vdiff averaged over one
-whole clock period that starts 150 ns after the edge, so the clock feedthrough averages out and the
-bias tail has decayed. settle_ns is the time from the edge to the last exit from a band of +-0.5 LSB
-about the final value, looked for between the edge and the start of that period. residual_lsb is the
-mean of vdiff over the clock period that starts 20 ns after the edge, less the final value.
-"""
-
 import os
 import sys
 from pathlib import Path

@@ -1,25 +1,3 @@
-"""Three-stage current-source sorting (3S-CS): the reference for the logic's order and LUT masks.
-
-The plan, section 4, in integers, with the same tie rules as rtl/bp_sort3s.sv:
-
-- Currents. i_k = 2^22 // c_k for the 14 half-cell counts c_k (1..2047). For counts up to 2047 two
-  different counts never give the same current (2^22 / (c (c + 1)) > 1), so ranking by current is
-  ranking by count, reversed.
-- Stage 1. Rank the 14 cells by current, smallest first; equal currents: lower cell index first.
-  Pair j (j = 0..6) is (cell of rank j, cell of rank 13 - j), with sum s_j; its stage-1 rank is j.
-- Stage 2. Rank the seven pairs by s, smallest first; equal sums: lower stage-1 rank first.
-  Group m (m = 0..2) is {pair of stage-2 rank m, pair of stage-2 rank 6 - m}; the pair of rank 3 is
-  the single S. Within a group the "smaller" pair is the one of stage-2 rank m.
-- Stage 3. Rank the three groups by their sum, smallest first; equal sums: the group whose lower
-  stage-1 rank (the smaller j of its two pairs) is lower comes first. G1 <= G2 <= G3.
-  Switching order G1, G3, S, G2. Before each group, r = 7 * (sum of the pairs placed so far)
-  - k * (sum of all 7), k = pairs placed so far; the smaller pair goes first when r > 0, else the
-  larger (so G1, with r = 0, puts its larger pair first).
-- LUT. Entry k (k = 0..7) is the 14-bit mask of the cells of the first k pairs; bit n is cell n.
-
-Run as `python3 -m measure.sort3s FILE` on a file of 14 counts: prints the order and the masks.
-"""
-
 import sys
 from pathlib import Path
 

@@ -1,9 +1,3 @@
-"""Reading ngspice's wrdata files and finding level crossings.
-
-Decks write with `set wr_singlescale` and `set wr_vecnames`, so a file is one header line of vector
-names (the first is the scale, time or the swept source) and one row of numbers a point.
-"""
-
 import math
 from pathlib import Path
 
