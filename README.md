@@ -36,7 +36,7 @@ unit sources are drawn (`layout/unit_array.py`), checked and extracted.
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit 8affef5 (2026-12-23), over the four locked
+Figures from the whole `.ci/run` on a clean clone of commit b56f09b (2026-12-23), over the four locked
 corners (tt, ss_cold, ss_hot, ff_hot), the two crossings that rows name, and five mismatch seeds where a row
 asks for them. `signoff run signoff/bucket_pair.toml` ended SIGNOFF OPEN (all that failed is listed in
 `signoff/pending`) and `signoff run signoff/unit_array.toml` ended SIGNOFF PASS.
@@ -74,6 +74,7 @@ The project's own rows in the same run, all met:
 | cell_source: the measured cell's unit drains | <= 0.30 V | 0.245 V | ss_cold |
 | cascode_room: the measured cell's cd - s | >= 0.1 V | 0.169 V | ss_hot |
 | ring_wait: probe start after the mux and ring have settled | >= 0 ns | 69 ns | ff_hot |
+| count_pair: cell 1's count less the count its operating current predicts, at one M | <= 0.1 count | 0.071 count (0.002 to 0.071) | ss_hot; 5 seeds |
 | cal_partial_m, cnt_b2b, cal_resort, cnt_m_on_start, logic_reset_values: logic cases | 0 | 0 | Icarus |
 
 The planted faults were each caught: `fault_circuit` (mux switches at minimum length) by row `mux_drop`,
@@ -82,22 +83,23 @@ drain on the wrong cell) by LVS.
 
 ## CI time
 
-The same run took 42 minutes 55 seconds on this machine's 8 cores, and 311 CPU-minutes (user plus system,
+The same run took 40 minutes 31 seconds on this machine's 8 cores, and 290 CPU-minutes (user plus system,
 from `time`), against the plan's aim of 240. The two configurations run side by side; `unit_array` sets the
 wall time with its four settling runs on the resistive netlist. signoff reports no CPU time a run, so the
 table shares out each configuration's measured CPU time in proportion to its runs' wall times.
 
 | configuration | bench | runs | CPU-minutes |
 |---|---|---|---|
-| bucket_pair | inl | 20 | 109 |
-| bucket_pair | top | 4 | 45 |
-| bucket_pair | settle | 4 | 30 |
-| bucket_pair | osc | 6 | 16 |
+| bucket_pair | inl | 20 | 113 |
+| bucket_pair | top | 4 | 44 |
+| bucket_pair | settle | 4 | 25 |
+| bucket_pair | osc | 6 | 13 |
+| bucket_pair | count_pair | 5 | 10 |
 | bucket_pair | faults (osc at ss_cold with the fault, logic case) | 2 | 2 |
 | bucket_pair | supply, logic, logic_cases | 3 | 1 |
-| unit_array | settle (single step, resistive array) | 4 | 109 |
-| unit_array | array, DRC, LVS, extraction | 4 + 3 | 1 |
-| | build and tests | | 1 |
+| unit_array | settle (single step, resistive array) | 4 | 81 |
+| unit_array | array, DRC, LVS, extraction, fault | 4 + 4 | 1 |
+| | build and tests | | under 1 |
 
 ## Use
 
@@ -114,7 +116,7 @@ The tests (measurements, the 3S-CS reference, the logic in Icarus, the generator
 Each target installs the Python packages it uses (`requirements.txt`) and builds what it needs. `make build`
 compiles the logic, writes the generated files' copies and draws the array; `make inl`, `make settle`,
 `make osc`, `make supply`, `make logic`, `make logic_cases` and `make array` run one bench at the typical
-corner; `make crossings` runs the blocks' shortest benches at the crossings of the specification's ranges
+corner, `make count_pair` runs its bench at ss_hot over five seeds, and `make crossings` runs the blocks' shortest benches at the crossings of the specification's ranges
 (`doc/crossings.rst`). `.ci/run` installs what the project uses, builds, runs `make test` and then
 `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`.
 
