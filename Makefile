@@ -2,8 +2,9 @@
 CONFIG := signoff/bucket_pair.toml
 BUILD  := build
 RTL    := rtl/bp_div.sv rtl/bp_meas.sv rtl/bp_sort3s.sv rtl/bp_lut.sv rtl/bp_cal.sv rtl/bp_top.sv rtl/bp_cosim.sv
+CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: build deps rtl layout layout_png generate test top inl settle osc count_pair supply logic_cases logic array crossings clean
+.PHONY: build deps rtl layout layout_png generate test top inl settle osc count_pair supply logic_cases logic model flow array crossings clean
 
 build: deps rtl generate layout
 
@@ -14,12 +15,16 @@ $(BUILD)/.deps: requirements.txt
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The logic for d_cosim (Icarus), and a synthesis read of the same sources (read_slang).
+# The logic for d_cosim (Icarus), and a synthesis read of the same sources (read_slang). The clock gates
+# are the kit's own cell: Icarus takes the kit's Verilog as libraries, yosys its Liberty as black boxes.
+# Icarus warns about every specify block of the kit's Verilog, so its messages go to a log.
 rtl: $(BUILD)/bp_cosim.vvp
 $(BUILD)/bp_cosim.vvp: $(RTL)
 	mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ $(RTL)
-	yosys -q -p "read_slang $(RTL) --top bp_top; hierarchy -top bp_top; proc; check -assert" > $(BUILD)/yosys_read.log
+	iverilog -g2012 -o $@ $(RTL) -l $(CELLS)/verilog/sg13g2_udp.v -l $(CELLS)/verilog/sg13g2_stdcell.v \
+	  2> $(BUILD)/iverilog.log || { cat $(BUILD)/iverilog.log; exit 1; }
+	yosys -q -p "read_liberty -lib $(CELLS)/lib/sg13g2_stdcell_slow_1p08V_125C.lib; \
+	  read_slang $(RTL) --top bp_top; hierarchy -top bp_top; proc; check -assert" > $(BUILD)/yosys_read.log
 
 # The unit array drawn with klayout.db and the kit's PCells, and the picture of it in doc/.
 layout: deps
@@ -56,8 +61,13 @@ top: deps rtl layout
 	echo "top: finished in $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
 	exit $$status
 
-inl settle osc supply logic_cases logic: deps rtl layout
+inl settle osc supply logic_cases logic model: deps rtl layout
 	signoff sim $(CONFIG) $@ --corner tt
+
+# The logic through the kit's stock OpenROAD flow to detailed routing, timed at the kit's slow and fast
+# corners and its power taken at tt (flow/run.sh): about 32 minutes on one core.
+flow: deps
+	signoff sim $(CONFIG) flow --corner tt
 
 count_pair: deps rtl layout
 	signoff sim $(CONFIG) $@ --corner ss_hot --samples 5

@@ -6,9 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import sort3s  # noqa: E402
+from measure import rtl_sort, sort3s  # noqa: E402
 
-RTL = ["bp_div.sv", "bp_sort3s.sv", "bp_meas.sv", "bp_cal.sv", "bp_lut.sv", "bp_top.sv"]
 TB = ROOT / "benches" / "logic_cases_tb.sv"
 B2B_COUNTS = ROOT / "tests" / "cases" / "logic_b2b_counts.txt"
 USAGE = "usage: python3 benches/logic_cases.py [WORKDIR]"
@@ -21,11 +20,19 @@ class CaseError(RuntimeError):
 # ICARUS
 def compile_tb(workdir, testbench=None):
     vvp = Path(workdir) / "logic_cases.vvp"
-    sources = [str(testbench or TB)] + [str(ROOT / "rtl" / name) for name in RTL]
+    try:
+        sources = [str(testbench or TB)] + rtl_sort.logic_sources()
+    except rtl_sort.RtlError as error:
+        raise CaseError(str(error)) from None
     run = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources], capture_output=True, text=True)
     if run.returncode != 0 or not vvp.is_file():
-        raise CaseError(f"iverilog failed ({run.returncode}):\n{run.stdout}{run.stderr}")
+        raise CaseError(f"iverilog failed ({run.returncode}):\n{compiler_messages(run.stdout + run.stderr)}")
     return vvp
+
+
+def compiler_messages(text):
+    """iverilog's messages without its warnings about the kit's specify blocks, which Icarus ignores."""
+    return "\n".join(line for line in text.splitlines() if "sorry: ifnone with an edge-sensitive path" not in line)
 
 
 def run_case(vvp, case, *plusargs):
@@ -131,6 +138,8 @@ def figures(vvp, workdir):
         "b2b_order_err": b2b_errors(run_case(vvp, "b2b", f"+counts={plain}")),
         "resort_err": number(run_case(vvp, "resort"), "resort_err", "resort"),
         "m_on_start_err": number(run_case(vvp, "m_on_start"), "m_on_start_err", "m_on_start"),
+        "idle_write_err": number(run_case(vvp, "idle_write"), "idle_write_err", "idle_write"),
+        "gate_off_err": number(run_case(vvp, "gate_off"), "gate_off_err", "gate_off"),
     }
 
 

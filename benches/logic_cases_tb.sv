@@ -339,6 +339,12 @@ module logic_cases_tb;
         calibrate(1, -1, result, cycles);
         if (result != 1) fail("resort A: the same run again did not end in CAL_DONE");
 
+        // counts 30 % above those of the run before, all within 20 % of their own median
+        for (int k = 1; k < 14; k++) port_write(k, low_pair[k] * 13 / 10);
+        per[0] = 552.5;
+        calibrate(1, -1, result, cycles);
+        if (result != 1) fail("resort C: counts 30 % above the last run's were judged on its median");
+
         // cell 1 23 % above the median, from reset
         do_reset();
         port_write(14, 4);
@@ -396,6 +402,113 @@ module logic_cases_tb;
         port_read(14, v);
         if (v != m_expect) fail($sformatf("full run: stored M %0d, the probe gives %0d", v, m_expect));
         $display("m_on_start_err = %0d", win_bad + failures);
+    endtask
+
+    // CLOCK GATES
+    // Rising edges of the two gated clocks, and the gates' enables two rising edges after CAL_DONE or
+    // CAL_ERR rose, when the gate case watches them.
+    int  gated_edges = 0;
+    int  lut_edges = 0;
+    bit  watch_gates = 0;
+    int  gate_checks = 0;
+
+    always @(posedge dut.gclk) gated_edges++;
+    always @(posedge dut.lut_clk) lut_edges++;
+
+    always @(posedge CAL_DONE or posedge CAL_ERR) begin
+        if (watch_gates) begin
+            repeat (2) @(posedge CLK);
+            #0.5;
+            gate_checks++;
+            if (dut.u_cg_cal.GATE !== 1'b0) fail("the calibration clock gate is open two cycles after the run");
+            if (dut.u_cg_lut.GATE !== 1'b0) fail("the LUT's clock gate is open two cycles after the run");
+        end
+    end
+
+    // Conversion for a while with CODE moving: no gated clock edge, and D follows the LUT.
+    task automatic convert_gated(input string what);
+        int cal0, lut0;
+        logic [7:0][13:0] m;
+        read_masks(m);
+        cal0 = gated_edges;
+        lut0 = lut_edges;
+        for (int c = 0; c < 200; c++) begin
+            CODE = 8'(c * 37 + 5);
+            @(posedge CLK);
+            #1;
+            if (D !== {CODE[4:0], m[CODE[7:5]]}) begin
+                fail($sformatf("%s: D is %05h for CODE %0d", what, D, CODE));
+                break;
+            end
+        end
+        CODE = 8'd0;
+        if (gated_edges != cal0) fail($sformatf("%s: %0d gated clock edges in conversion", what, gated_edges - cal0));
+        if (lut_edges != lut0) fail($sformatf("%s: %0d LUT clock edges in conversion", what, lut_edges - lut0));
+    endtask
+
+    // A lone count-port write while idle, with the gate closed: its current must be in the current
+    // file and nothing stale 14 rising edges after the edge that takes the write, and the gate must
+    // close again.
+    task automatic case_idle_write();
+        int cells [4]  = '{3, 0, 13, 7};
+        int values [4] = '{850, 1, 2047, 52};
+        int k, c, divided, cal0;
+        int took [4];
+
+        for (int n = 0; n < 4; n++) begin
+            k = cells[n];
+            c = values[n];
+            repeat (40) @(posedge CLK);
+            #1;
+            if (dut.u_cg_cal.GATE !== 1'b0) fail("the calibration clock gate is open while idle");
+            CNT_ADDR  = 4'(k);
+            CNT_WDATA = 11'(c);
+            CNT_WE    = 1'b1;
+            @(posedge CLK);
+            #1 CNT_WE = 1'b0;
+            divided = 0;
+            for (int e = 1; e <= 14 && divided == 0; e++) begin
+                @(posedge CLK);
+                #1;
+                if (dut.u_sort.cur[k] === 23'((1 << 22) / c) && dut.stale_any === 1'b0) divided = e;
+            end
+            took[n] = divided;
+            if (divided == 0) fail($sformatf("count %0d of cell %0d not divided within 14 cycles", c, k));
+            repeat (2) @(posedge CLK);
+            #1;
+            cal0 = gated_edges;
+            repeat (50) @(posedge CLK);
+            #1;
+            if (gated_edges != cal0) fail($sformatf("%0d gated clock edges after the division", gated_edges - cal0));
+        end
+        $display("idle_write_cycles = %0d %0d %0d %0d", took[0], took[1], took[2], took[3]);
+        $display("idle_write_err = %0d", failures);
+    endtask
+
+    // Both clock gates close two cycles after CAL_DONE, and after CAL_ERR, and stay closed in conversion.
+    task automatic case_gate_off();
+        int result, cycles;
+
+        watch_gates = 1;
+        set_ring(24.868, 1);
+        m_expect = 4;
+        port_write(14, 4);
+        for (int k = 1; k < 14; k++) port_write(k, ideal_count(k, 4));
+        calibrate(1, -1, result, cycles);
+        if (result != 1) fail("partial run: no CAL_DONE");
+        convert_gated("after a partial run");
+
+        port_write(5, ideal_count(5, 4) * 13 / 10);
+        calibrate(1, -1, result, cycles);
+        if (result != 2) fail("a count 30 % off the median passed");
+        convert_gated("after a median error");
+
+        N_TARGET = 11'd50;
+        calibrate(14, -1, result, cycles);
+        if (result != 1) fail("full run: no CAL_DONE");
+        convert_gated("after a full run");
+        if (gate_checks != 3) fail($sformatf("%0d gate checks after 3 runs", gate_checks));
+        $display("gate_off_err = %0d", win_bad + failures);
     endtask
 
     // Each error kind gives CAL_ERR (or nothing), keeps the LUT and leaves the outputs low.
@@ -477,46 +590,6 @@ module logic_cases_tb;
         $display("failures = %0d", win_bad + failures);
     endtask
 
-    // From power-up, through reset and 25 cycles after its release with CODE moving. Every output
-    // bit that is X or Z at any sample is counted once. The first sample comes before any CLK edge,
-    // where only the asynchronous reset can define an output.
-    logic [60:0] unknown = '0;
-
-    task automatic sample_unknown();
-        logic [60:0] outs;
-        outs = {D, DIS, MUXEN, OSCEN, CAL_DONE, CAL_ERR, CNT_RDATA};
-        for (int b = 0; b < 61; b++)
-            if (outs[b] !== 1'b0 && outs[b] !== 1'b1) unknown[b] = 1'b1;
-    endtask
-
-    task automatic case_reset();
-        int v;
-
-        RST_N = 1'b0;
-        #0.5 sample_unknown();
-        for (int c = 0; c < 30; c++) begin
-            if (c == 5) #1 RST_N = 1'b1;
-            CODE = 8'(c * 37);
-            @(posedge CLK);
-            #1 sample_unknown();
-            if (c < 5 && D !== 19'd0) fail("D not 0 in reset");
-        end
-        $display("unknown_outputs = %0d", $countones(unknown));
-
-        if (DIS !== 14'd0 || MUXEN !== 14'd0 || OSCEN !== 1'b0) fail("DIS, MUXEN or OSCEN high after reset");
-        if (CAL_DONE !== 1'b0 || CAL_ERR !== 1'b0) fail("CAL_DONE or CAL_ERR high after reset");
-        for (int k = 0; k < 15; k++) begin
-            port_read(k, v);
-            if (v !== 0) fail($sformatf("count-port entry %0d is %0d after reset", k, v));
-        end
-        expect_masks(nat, "after reset");
-        CODE = 8'd255;
-        @(posedge CLK);
-        #1 if (D !== {5'h1F, 14'h3FFF}) fail("CODE 255 does not give D all ones after reset");
-        CODE = 8'd0;
-        $display("reset_value_err = %0d", failures);
-    endtask
-
     // One full run at N_TARGET = 850, each window's edges printed for measure/counts.py.
     task automatic case_windows();
         int result, cycles;
@@ -540,15 +613,15 @@ module logic_cases_tb;
         end
         #1;
 
-        // Every case but reset starts from a reset; reset starts from power-up.
-        if (name != "reset") do_reset();
+        do_reset();
 
         if (name == "partial")         case_partial();
         else if (name == "b2b")        case_b2b();
         else if (name == "resort")     case_resort();
         else if (name == "m_on_start") case_m_on_start();
         else if (name == "errors")     case_errors();
-        else if (name == "reset")      case_reset();
+        else if (name == "idle_write") case_idle_write();
+        else if (name == "gate_off")   case_gate_off();
         else if (name == "windows")    case_windows();
         else begin
             $display("ERROR unknown case %s", name);

@@ -1,16 +1,4 @@
-// sort3s_run: runs the logic's divider, sort and LUT (bp_sort3s with its bp_div, and bp_lut, the
-// modules bp_top uses) on 14 counts read from a file, and prints the order and the LUT.
-//
-//   iverilog -g2012 -o sort3s_run.vvp benches/sort3s_run.sv rtl/bp_div.sv rtl/bp_sort3s.sv rtl/bp_lut.sv
-//   vvp -n sort3s_run.vvp +counts=FILE
-//
-// FILE holds 14 decimal counts (1..2047) separated by white space. All 14 are loaded at once and
-// marked stale; the background divider computes the currents; then one sort. Prints, one line each:
-//   order = (a,b) (a,b) ... seven pairs in switching order
-//   masks = hhhh x8            LUT entries 0..7 read back through CODE -> D, hexadecimal
-//   div_cycles = N             cycles from the load until no current is stale
-//   sort_cycles = N            cycles from start to done (currents ready)
-// Any error prints a line starting "ERROR" and ends with $fatal (non-zero exit).
+// The logic's divider, sort and LUT on 14 counts from a file, as bp_top uses them.
 `timescale 1ns / 1ps
 
 module sort3s_run;
@@ -34,7 +22,7 @@ module sort3s_run;
     );
 
     bp_lut u_lut (
-        .clk(clk), .rst_n(rst_n), .we(we), .ord_a(ord_a), .ord_b(ord_b), .run(1'b0),
+        .clk(clk), .lut_clk(clk), .rst_n(rst_n), .we(we), .ord_a(ord_a), .ord_b(ord_b), .run(1'b0),
         .code(code), .d(d)
     );
 

@@ -1,6 +1,6 @@
 Bucket-Pair supply bench: supply current converting at full-scale code
-* idd_ma is the analog core's share, averaged over ten clock periods of a transient (an operating point
-* would leave the latches undefined). The logic's share comes from the flow, apart from this figure.
+* core_ma is the analog core's share, averaged over ten clock periods of a transient (an operating point
+* would leave the latches undefined). The post adds the routed logic's share, from the flow.
 .param vdd=1.2
 .include ../ip/dac_core.spice
 .include ../ip/unit_array.spice
@@ -96,6 +96,6 @@ xdut VDD VSS IREF CLK D_0 D_1 D_2 D_3 D_4 D_5 D_6 D_7 D_8 D_9 D_10 D_11 D_12 D_1
 tran 10p 60n 0 20p
 * A vector, because par() expressions fail in a .control meas
 let idd = -1000*i(vdd)
-meas tran idd_ma avg idd from=20n to=60n
+meas tran core_ma avg idd from=20n to=60n
 .endc
 .end

@@ -18,9 +18,9 @@ START_CYCLES = (20, 21, 22)    # CAL_START high
 CAL_N = 2
 N_TARGET = 50
 
-# The logic finishes at cycle 224 in Icarus (tests/cases/top_sequence_tb.sv) with the ring anywhere from
-# 34 to 48 MHz, because the background division of the written counts ends last. The ramp starts 10
-# cycles later, so the logic may move CAL_DONE by up to 2 cycles before the test's 8-cycle margin fails.
+# The logic finishes at cycle 225 in Icarus (tests/cases/top_sequence_tb.sv) with the ring anywhere from
+# 34 to 48 MHz, because the background division of the written counts ends last. The ramp starts 9
+# cycles later, so the logic may move CAL_DONE by 1 cycle before the test's 8-cycle margin fails.
 RAMP0 = 234
 RAMP_CODES = list(range(0, 256, 4))
 READ_ADDRS = list(range(15))   # counts 0..13 and M, read back during the ramp

@@ -41,15 +41,14 @@ Where the design departs from the plan, the departure is in the last section.
      - serious
      - Row 5 at 85 C fails with 0.05 LSB of code-dependent systematic INL.
      - Code-dependent systematic INL <= 0.01 LSB; N = 850 through the probe.
-     - `inl` prints ``inl_raw_lsb`` beside ``inl_cal_lsb``; row ``cal_gain`` needs the model: not yet covered
-       (the model is not built; listed in the pending list).
+     - `inl` prints ``inl_raw_lsb`` beside ``inl_cal_lsb``; `model` bench, row ``cal_gain`` at every corner.
    * - R5
      - serious
      - Ungated calibration flip-flops draw 2.6 to 3.7 mA, and the transistor deck leaves the logic out of
        ``idd_ma``.
      - Clock-gate all but the CODE -> LUT -> D path; `supply` adds the routed logic's power.
-     - `supply` bench prints the transistors' share; the logic's share needs the flow: not yet covered (the
-       flow is not built; listed). The CODE -> LUT -> D path is kept apart in ``rtl/bp_lut.sv``.
+     - `supply` bench: the transistors' current and the routed logic's power from its own run of the flow,
+       the free-running and gated parts printed apart as estimates; row ``supply``.
    * - R6
      - minor
      - CAL_START re-triggered; outputs undefined after an error; a stuck mux or aliasing ring gave a wrong
@@ -73,7 +72,8 @@ Where the design departs from the plan, the departure is in the last section.
      - minor
      - The rising-launch, falling-capture path from the logic into the drivers was timed by nothing.
      - ``set_output_delay -clock_fall`` from the latch setup and buffer delay.
-     - Row ``flow_setup``: not yet covered (the flow is not built; listed).
+     - `flow` bench, rows ``flow_setup`` and ``flow_hold``; the SDC's numbers from ``flow/latch.sp`` at
+       ss_hot and ff_hot (the latch's hold at fast and cold is not simulated, listed).
    * - R10
      - minor
      - Measurement headroom at ss_cold pushed the measured cell's cascode out of saturation.
@@ -162,18 +162,21 @@ and the plan was changed with it (L1 to L14, then F1 to F5 on the changed plan).
    * - L2
      - serious
      - Paths over the 4 ns period at the slow library: the median check, S_SUM, the divider's two steps.
-     - Register and pipeline them.
-     - Not yet covered: the flow is not built (listed as ``flow``).
+     - A pipelined median check (2m <= 5c <= 3m, bounds registered), a pair-sum pipeline, a radix-4 divider
+       with 3d registered, every add or compare over 13 bits split over two cycles.
+     - `flow` bench, row ``flow_setup`` at the slow corner with the 5 % derate.
    * - L3
      - serious
      - The falling-edge window state is handed to rising-edge logic half a period later.
-     - Register the window's end and count in the rising domain.
-     - Not yet covered: the flow is not built (listed).
+     - Register the window's end and count in the rising domain; only flip-flops cross between the edges.
+     - Row ``flow_setup``; ``tests/test_rtl.py`` checks every window's count against ``measure/counts.py``.
    * - L4
      - serious
      - About 1,535 flip-flops clocked at 250 MHz would draw about 11 mA.
-     - Clock gating with sg13g2_lgcp_1, the synchronisers, read port and D register on the free clock.
-     - Not yet covered: the gating comes with the flow (listed).
+     - Two sg13g2_lgcp_1 from the kit's Verilog, one for the calibration registers and one for the LUT; 37
+       flip-flops (synchronisers, CNT_RDATA, the D register) on the free clock.
+     - Logic cases ``gate_off`` and ``idle_write`` (rows ``gate_off``, ``cnt_idle_write``); the `logic`
+       bench checks that no gated clock moves in conversion; `supply` for the power.
    * - L5
      - moderate
      - M written through the count port on the start edge: the run used the old M.
@@ -239,7 +242,9 @@ and the plan was changed with it (L1 to L14, then F1 to F5 on the changed plan).
      - serious
      - The gate enable misses terms registered a cycle after their cause.
      - Enable also in the cycle after any term.
-     - Not yet covered: the gating comes with the flow (listed).
+     - Rows ``cnt_idle_write`` (a lone idle write is divided within 14 cycles) and ``gate_off`` (the LUT's
+       enable low two cycles after CAL_DONE), and the f2 case of the `logic` bench. With the cycle-after
+       flops removed ``gate_off_err`` was 4.
    * - F3
      - serious
      - Only 8 mirror pairs lie at the mean radius, and a pair there still spans 0.18 mV of a trough.
@@ -249,7 +254,8 @@ and the plan was changed with it (L1 to L14, then F1 to F5 on the changed plan).
      - moderate
      - DIS and MUXEN cannot meet a half-cycle output delay behind the gated tree.
      - Half-cycle output delay on D alone; DIS and MUXEN a whole cycle.
-     - Not yet covered: the flow and its constraints are not built (listed).
+     - Row ``flow_setup`` (D has 0.80 ns of slack at slow). The D register sits on the free clock, but its
+       latency after the stock tree is 0.615 ns against the plan's 0.4 ns (listed).
    * - F5
      - minor
      - A CPU-time choice was put under a 'tool:' row.

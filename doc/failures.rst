@@ -240,3 +240,77 @@ the cells' drain nodes and VBN (up to 93 fF) it needs many more iterations; the 
 (17.8 s for the same 30 ns).
 
 *Fix:* no deck uses KLU.
+
+Every path mapped to the longest one
+------------------------------------
+*Seen:* in the first pipelined cut of the logic, the worst setup slack of a synthesis as the flow makes it,
+timed at the slow library with a 5 % derate, was -2.35 ns, with 24-bit adds taking about 5.8 ns.
+
+*Cause:* the flow's ABC script has no delay target and maps every path only as fast as the design's
+longest path needs. The 4-operand total, the x7 and the pair sum set that length, and every other path was
+relaxed up to it.
+
+*Fix:* every add or compare wider than 13 bits is split over two cycles (``rtl/bp_sort3s.sv``). The same
+estimate then gave +0.54 ns with ideal clocks.
+
+The logic fault slipped past the repeated run
+---------------------------------------------
+*Seen:* with ``tests/faults/fault_logic.patch`` applied to the pipelined logic, ``resort_err`` was 0.
+
+*Cause:* with the median's bounds registered, the slip checks a run against the previous run's median,
+and the case's repeated runs all had the same median.
+
+*Fix:* the case adds a run whose counts are 30 % above the last run's (``benches/logic_cases_tb.sv``).
+With the patch ``resort_err`` is 1.
+
+Back-to-back division in the divisor pick
+-----------------------------------------
+*Seen:* starting the next division in the cycle that keeps a result cost -0.10 ns of slack unplaced and
+-0.71 ns after a quick placement.
+
+*Cause:* the count being kept was cleared from the pending set through the keep test, so the keep
+decision ran into the pick of the next divisor.
+
+*Fix:* the count being divided is left out of the pick by a one-hot register, and the pick is an AND-OR
+select (``rtl/bp_sort3s.sv``). Placed, the estimate is -0.40 ns.
+
+The model's INL curve off by a sawtooth
+---------------------------------------
+*Seen:* ``model_err_lsb`` 0.141 LSB at tt, seed 1, ramping within every 32-code segment.
+
+*Cause:* 6 ns after a code change both outputs still carry a common transient, so a cell read from IOUTP
+alone came out about 0.5 % of a binary cell high. The differential output hardly moves (0.008 LSB against a
+30 ns hold).
+
+*Fix:* the model takes each cell as half its differential step (``measure/model_params.py``). The gap is
+then 0.022 LSB.
+
+The model's ring re-armed itself in zero time
+---------------------------------------------
+*Seen:* a model run in Icarus was killed after 95 s.
+
+*Cause:* the ring's edge test had a 1 fs tolerance against waits rounded to 1 ps, so it re-armed itself
+without advancing time.
+
+*Fix:* an edge within 1 ps is due (``model/bp_dac_model.sv``).
+
+The D register behind delay buffers
+-----------------------------------
+*Seen:* in the first flow run, setup was -0.233 ns at the slow corner on D[18], and the D register's clock
+latency was 1.64 ns.
+
+*Cause:* the tree builder pads the free registers' clock up to the gated tree's latency (CTS-0033), here
+with 15 sg13g2_buf_16.
+
+*Fix:* ``-no_insertion_delay`` in the tree's arguments (``flow/config.mk``). The latency is 0.61 ns and
+D's slack +0.80 ns.
+
+A shared input failed setup after hold repair
+---------------------------------------------
+*Seen:* setup -0.028 ns at the slow corner on CNT_ADDR[1] to the CNT_RDATA register.
+
+*Cause:* a 0.77 ns hold delay cell sits on the input ahead of a fanout that splits between gated registers
+(late clock) and the free CNT_RDATA register (early clock). The flow's own estimate showed +0.03 ns, but the
+bench's extraction makes the wires 11 % heavier at slow.
+
+*Fix:* a setup margin of 0.15 ns in the flow's repair (``flow/config.mk``). The bench then gives +0.071 ns.

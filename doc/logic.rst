@@ -3,132 +3,106 @@ Bucket-Pair logic
 
 The logic measures the fourteen half cells through the ring oscillator, sorts them with the
 three-stage current-source sort (3S-CS), and writes the switching order into the LUT that decodes
-the three MSBs. It is synthesisable SystemVerilog in ``rtl/``, one block a file.
+the three MSBs. It is synthesisable SystemVerilog in ``rtl/``, one block a file, with the kit's
+``sg13g2_lgcp_1`` as its two clock gates.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 15 15 70
-
-   * - instance
-     - module
-     - function
-   * - ``u_cal``
-     - ``bp_cal``
-     - calibration sequence, count file, count port, CAL_START synchroniser
-   * - ``u_meas``
-     - ``bp_meas``
-     - OSC synchronisers and window counters, the probe's M (``u_mdiv``, a 14-bit ``bp_div``)
-   * - ``u_sort``
-     - ``bp_sort3s``
-     - cell currents (``u_div``, a 23-bit ``bp_div``) and the three sort stages
-   * - ``u_lut``
-     - ``bp_lut``
-     - LUT and the CODE to D register
+============ ============= ==================================================================
+instance     module        function
+============ ============= ==================================================================
+``u_cal``    ``bp_cal``    calibration sequence, count file, count port, CAL_START synchroniser
+``u_meas``   ``bp_meas``   OSC synchronisers and window counters, the probe's M (``u_mdiv``)
+``u_sort``   ``bp_sort3s`` cell currents (``u_div``) and the three sort stages
+``u_lut``    ``bp_lut``    LUT and the CODE to D register
+``u_cg_cal`` sg13g2_lgcp_1 clock gate of the calibration registers
+``u_cg_lut`` sg13g2_lgcp_1 clock gate of the LUT
+============ ============= ==================================================================
 
 Everything launches on the rising CLK edge, except the falling-edge half of ``bp_meas``. RST_N clears
-every flop at once and is released through a two-flop synchroniser.
+every flop at once and is released through a two-flop synchroniser. Both dividers are ``bp_div``, a
+radix-4 restoring divider that takes two quotient bits a cycle.
+
+Clocks and gating
+-----------------
+
+Almost all of the logic's flip-flops are idle in conversion, and clocked at 250 MHz they would draw more
+than the whole supply budget. We therefore run only these on the free clock:
+
+- the reset synchroniser and the CAL_START synchroniser and edge detector,
+- CNT_RDATA,
+- the D register, which launches into the drivers' latches half a period before they close, so its
+  clock must not carry the gated tree's latency,
+- the two flops that hold the gate enables for one more cycle.
+
+Everything else is clocked through ``u_cg_cal``. Its enable is high while any of these holds, and in the
+cycle after:
+
+- a run (``run``),
+- a count-port write (CNT_WE),
+- a CAL_START edge,
+- a count written at the last edge (``cnt_new``),
+- a stale current, or a division under way (``stale_any``).
+
+The cycle after is needed because several flags are registered one cycle after their cause. A lone
+idle write sets ``cnt_new`` at the write's edge, and ``lut_we`` and ``sort_abort`` are pulses raised on
+the edge that clears ``run``. Without it they would stay frozen high. The LUT has its own gate,
+``u_cg_lut``, open for the cycle of ``lut_we`` and the one after. Two cycles after CAL_DONE or CAL_ERR
+both enables are low, and in conversion only the free-running flops and the CODE to D path are clocked.
+
+The gates are instantiated from the kit's Verilog, so Icarus and the flow see the same cell. Every
+Icarus build of ``bp_top`` takes ``sg13g2_udp.v`` and ``sg13g2_stdcell.v`` from the PDK as library
+files (``iverilog -l``), through ``measure.rtl_sort.logic_sources()``. Icarus warns once for every
+specify block of the kit's Verilog, which it ignores.
 
 Ports
 -----
 
-.. list-table::
-   :header-rows: 1
-   :widths: 18 8 8 66
-
-   * - port
-     - dir
-     - bits
-     - function
-   * - CLK
-     - in
-     - 1
-     - 250 MHz reference clock
-   * - RST_N
-     - in
-     - 1
-     - reset, active low, asynchronous assert and synchronous release
-   * - CAL_START
-     - in
-     - 1
-     - a rising edge, taken through a two-flop synchroniser, starts a calibration
-   * - CAL_N
-     - in
-     - 4
-     - cells measured in a run, 1 to 14
-   * - N_TARGET
-     - in
-     - 11
-     - window length in half reference periods, 850 in normal use
-   * - CNT_ADDR, CNT_WDATA, CNT_WE
-     - in
-     - 4, 11, 1
-     - count port write (see the count file)
-   * - CODE
-     - in
-     - 8
-     - DAC input code
-   * - OSC
-     - in
-     - 1
-     - ring oscillator output, asynchronous
-   * - D
-     - out
-     - 19
-     - cell data to the drivers: D[13:0] the half cells, D[14] the 1-LSB cell to D[18] the 16-LSB cell
-   * - DIS
-     - out
-     - 14
-     - half cell i steers to neither output while it is measured
-   * - MUXEN
-     - out
-     - 14
-     - connects half cell i to the ring
-   * - OSCEN
-     - out
-     - 1
-     - runs the ring
-   * - CAL_DONE, CAL_ERR
-     - out
-     - 1, 1
-     - result of the last run, cleared by the next accepted CAL_START
-   * - CNT_RDATA
-     - out
-     - 11
-     - addressed count file entry, registered
+=========================== ==== ========== ==============================================================
+port                        dir  bits       function
+=========================== ==== ========== ==============================================================
+CLK                         in   1          250 MHz reference clock
+RST_N                       in   1          reset, active low, asynchronous assert and synchronous release
+CAL_START                   in   1          a rising edge, taken through a two-flop synchroniser, starts a calibration
+CAL_N                       in   4          cells measured in a run, 1 to 14
+N_TARGET                    in   11         window length in half reference periods, 850 in normal use
+CNT_ADDR, CNT_WDATA, CNT_WE in   4, 11, 1   count port write (see the count file)
+CODE                        in   8          DAC input code
+OSC                         in   1          ring oscillator output, asynchronous
+D                           out  19         cell data to the drivers, D[13:0] the half cells, D[14] the 1-LSB cell to D[18] the 16-LSB cell
+DIS                         out  14         half cell i steers to neither output while it is measured
+MUXEN                       out  14         connects half cell i to the ring
+OSCEN                       out  1          runs the ring
+CAL_DONE, CAL_ERR           out  1, 1       result of the last run, cleared by the next accepted CAL_START
+CNT_RDATA                   out  11         addressed count file entry, registered
+=========================== ==== ========== ==============================================================
 
 Count file
 ----------
 
 The count file holds the fourteen counts and M. Reset clears every entry. A write (CNT_WE high at a
-rising CLK edge) is taken in IDLE only, and a write during a run is dropped. CNT_RDATA shows the
+rising CLK edge) is taken in IDLE only, so a write during a run, or in the cycle after a CAL_START edge,
+is dropped. CNT_RDATA shows the
 entry that CNT_ADDR addressed at the edge before.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 15 12 73
-
-   * - CNT_ADDR
-     - bits
-     - entry
-   * - 0 to 13
-     - 11
-     - count of half cell i, in half reference periods
-   * - 14
-     - 7
-     - M, the periods of every window of a run (CNT_WDATA[6:0]), or 0 when none is stored
-   * - 15
-     - 11
-     - reads 0, writes are ignored
+========= ===== ===================================================================================
+CNT_ADDR  bits  entry
+========= ===== ===================================================================================
+0 to 13   11    count of half cell i, in half reference periods
+14        7     M, the periods of every window of a run (CNT_WDATA[6:0]), or 0 when none is stored
+15        11    reads 0, writes are ignored
+========= ===== ===================================================================================
 
 Every count that is written or measured marks its current stale. A background divider computes
-``i = floor(2^22 / c)`` for the lowest stale count, 12 cycles a current, and keeps the result only if
-the count did not change meanwhile. Writes may therefore come on successive clocks.
+``i = floor(2^22 / c)`` for the lowest stale count and keeps the result only if the count did not
+change meanwhile. A count written at one edge is loaded into the divider at the next, and its current is
+in the file 14 cycles after the write (``idle_write_cycles`` of the ``idle_write`` case). Back to back,
+the divider keeps a current every 13 cycles (``div_cycles`` of ``benches/sort3s_run.sv``, 183 for all
+fourteen). Writes may therefore come on successive clocks.
 
 Calibration sequence
 --------------------
 
-An accepted CAL_START clears CAL_DONE and CAL_ERR and takes CAL_N. A full run (CAL_N = 14) goes as
-follows:
+An accepted CAL_START clears CAL_DONE and CAL_ERR and takes CAL_N and the run's M. The start is judged
+one cycle later, from registers. A full run (CAL_N = 14) goes as follows:
 
 - The probe measures cell 0 over 8 periods (c0). M = floor(8 * N_TARGET / c0), clamped to 1 to 127,
   is stored at address 14 and used for every window of the run.
@@ -137,7 +111,7 @@ follows:
 - The window drops one OSC period, then counts CLK edges over M periods on both CLK edges, so the
   count is in half reference periods (2 ns). The count is stored and the next cell follows.
 - After the last cell DIS, MUXEN and OSCEN fall and the sort starts. Once stage 1 has finished, the
-  fourteen counts are checked against its median, one a cycle, while the sort goes on.
+  fourteen counts are checked against its median while the sort goes on.
 - When the sort ends and no check failed, the LUT is written and CAL_DONE rises on the same edge.
 
 While a run lasts, D is held at 0, so every cell that is not being measured steers to IOUTN. Every
@@ -157,6 +131,12 @@ T2 < e <= T(M+2). A rise is acted on two edges after the edge that first samples
 latency is the same at both ends, so it cancels. ``measure/counts.py`` computes the same count from
 the analog edge times.
 
+The falling domain's state, count and OSC events are taken into rising-edge flops at the next rising
+edge, and the sum of the two counts, its overflow and zero flags and ``done`` are registered once more
+before bp_cal sees them. The hand-over adds two cycles to each window's end and does not change the
+edges counted. The other way, the falling domain takes ``arm`` and ``periods - 1`` into its own flops.
+Only flops cross between the two domains, so no path has logic in half a period.
+
 Each domain saturates at 2047. ``tmo`` is set after 256 rising edges without an OSC rise in a
 domain that has not finished. ``count``, ``ovf`` and ``done`` hold until ``arm`` falls.
 
@@ -165,35 +145,49 @@ Sort and LUT
 
 ``bp_sort3s`` follows the reference in ``measure/sort3s.py``, with the same tie rules.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 46 40
+===== ========================================================================= ========================================
+stage operation                                                                 ties
+===== ========================================================================= ========================================
+1     odd-even transposition of the counts in 14 cycles, then the median's sum  equal counts, lower cell index first
+      (7th and 8th counts) registered, with rank j paired with rank 13 - j
+2     pair sums of the currents in a pipeline, one pair a cycle, then seven     equal sums, lower stage-1 rank first
+      transposition phases, with group m made of stage-2 ranks m and 6 - m and
+      rank 3 left as the single pair S
+3     group sums ranked G1 <= G2 <= G3 and placed in the order G1, G3, S, G2,   equal sums, the group holding the lower
+      the smaller pair of a group first when r = 7 * (sum placed) - k * (sum    stage-1 rank first
+      of all seven) > 0 before it
+===== ========================================================================= ========================================
 
-   * - stage
-     - operation
-     - ties
-   * - 1
-     - odd-even transposition of the counts in 14 cycles, which also gives the median (the 7th and
-       8th counts), with rank j paired with rank 13 - j
-     - equal counts: lower cell index first
-   * - 2
-     - pair sums of the currents, one a cycle, then seven transposition phases, with group m made
-       of stage-2 ranks m and 6 - m and rank 3 left as the single pair S
-     - equal sums: lower stage-1 rank first
-   * - 3
-     - group sums ranked G1 <= G2 <= G3 and placed in the order G1, G3, S, G2, the smaller pair of a
-       group first when r = 7 * (sum placed) - k * (sum of all seven) > 0 before it
-     - equal sums: the group holding the lower stage-1 rank first
-
-Stages 2 and 3 wait until no current is stale. With fresh currents a sort takes 35 cycles from start
-to done. Because every count from 1 to 2047 gives a distinct current, stage 1 can rank counts instead
-of currents.
+Stages 2 and 3 wait until no current is stale. Every add and compare wider than 13 bits in them is
+split over two cycles. The low half and its carry, or each half's verdict, is registered first while
+the operands hold still, and the high half follows. Each transposition phase of stage 2 registers its
+swaps in one cycle and makes them in the next, and the pair sums go through a four-stage pipeline (cell,
+current, low half, high half). The sort runs once a calibration, so the extra cycles cost nothing that
+matters. With fresh currents a sort takes 52 cycles from start to done, whatever the counts
+(``sort_cycles`` of ``benches/sort3s_run.sv``). Because
+every count from 1 to 2047 gives a distinct current, stage 1 can rank counts instead of currents.
 
 LUT entry k (k = 0 to 7) is the mask of the cells of the first k pairs, bit n for half cell n.
 Entry 0 is always 0 and is not stored. Reset loads the natural order (0,1), (2,3) ... (12,13). D
-takes ``{CODE[4:0], LUT[CODE[7:5]]}`` at each rising edge. The CODE to LUT to D path has its own
-always blocks, and its only inputs from the calibration registers are the LUT write and ``run``.
-These hold still outside calibration, so the calibration registers' clock can be gated there.
+takes ``{CODE[4:0], LUT[CODE[7:5]]}`` at each rising edge, and 0 during a run.
+
+Timing
+------
+
+Every path must fit one 4 ns period at the kit's slow library (1.08 V, 125 C) with a 5 % derate and
+room for wires. The flow's setup slack (row ``flow_setup``) judges it. These are the paths that were
+longer, and how they were cut:
+
+- The median check compares 5c with 2 * med2 and 3 * med2, which is ``|c - median| <= median / 5``
+  exactly. The bounds are registered when stage 1 ends, and each count is picked, multiplied and
+  compared in three cycles, one count a cycle. The verdict is registered before it reaches the run's
+  enables.
+- The pair sums, the group sums, the total and 7 * each group sum are split as described above.
+- ``bp_div`` forms t - d, t - 2d and t - 3d at once and keeps the largest that does not borrow, with 3d
+  registered in its first cycle, which takes one quotient bit alone.
+- The falling-edge window state reaches the rising domain through registers (see the window).
+- A port write of M on the start edge goes into the run's registers first, and the zero test is made
+  from them a cycle later, so no port input reaches the run's enables within a cycle.
 
 Errors
 ------
@@ -202,19 +196,19 @@ An error sets CAL_ERR, ends the run through IDLE and leaves the LUT as it was.
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 55
+   :widths: 55 45
 
    * - condition
      - detected
    * - CAL_N = 0 or CAL_N > 14
-     - at the start edge, before any window
+     - one cycle after the start edge, before any window
    * - CAL_N < 14 with no M stored
-     - at the start edge, before any window
+     - one cycle after the start edge, before any window
    * - no OSC rise for 256 cycles
      - in the window (``tmo``)
    * - a count past 2047, or a count of 0
      - when the window ends
-   * - a count c with ``|2c - (c7 + c8)| * 5 > c7 + c8``, c7 and c8 the 7th and 8th smallest
+   * - a count c with 5c < 2 * (c7 + c8) or 5c > 3 * (c7 + c8), c7 and c8 the 7th and 8th smallest
      - in the check after stage 1 (exactly ``|c - median| > median / 5``)
 
 A full run that fails after its probe has stored a new M also clears M, so no later partial run can
@@ -239,8 +233,7 @@ Sequencing hazard
 
 ``s1_done`` stays high after a sort and falls one edge after the next start, when the sort takes
 it. bp_cal enters C_SORT1 on the edge that raises ``sort_start``. It therefore waits for
-``s1_done && !sort_start``, or it would check the new counts against a median from a sort that has
-just restarted.
+``s1_done && !sort_start``, or it would take the bounds of the check from the sort before.
 
 Co-simulation wrapper
 ---------------------
@@ -249,94 +242,98 @@ Co-simulation wrapper
 has at most 32 bits, so the 43 input bits come in two ports and the 61 output bits leave in two. The
 ports join most significant bit first, and the deck reads them as one vector each.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 80
-
-   * - vector
-     - bits, most significant first
-   * - vin[42:0]
-     - CLK, RST_N, CAL_START, CAL_N[3:0], N_TARGET[10:0], CNT_ADDR[3:0], CNT_WDATA[10:0], CNT_WE,
-       CODE[7:0], OSC
-   * - vout[60:0]
-     - D[18:0], DIS[13:0], MUXEN[13:0], OSCEN, CAL_DONE, CAL_ERR, CNT_RDATA[10:0]
+=========== ================================================================================================
+vector      bits, most significant first
+=========== ================================================================================================
+vin[42:0]   CLK, RST_N, CAL_START, CAL_N[3:0], N_TARGET[10:0], CNT_ADDR[3:0], CNT_WDATA[10:0], CNT_WE,
+            CODE[7:0], OSC
+vout[60:0]  D[18:0], DIS[13:0], MUXEN[13:0], OSCEN, CAL_DONE, CAL_ERR, CNT_RDATA[10:0]
+=========== ================================================================================================
 
 Verification
 ------------
 
-The cases run ``bp_top`` in Icarus (``benches/logic_cases_tb.sv``) with a ring model whose edges
-never fall on a CLK edge. Every window a case measures is checked for its number of periods and for
-a count within 2 of ``2 * M * period / 4 ns``.
+Two command benches judge the logic in Icarus, each row at one corner because no analog corner bears
+on it.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 18 18 50
+The `logic` bench (``benches/logic.py``, ``benches/logic_tb.sv``) runs ``bp_top`` around the
+real-number model ``model/bp_dac_model.sv``, with the parameters of ``tests/cases/logic_model.txt``
+(half cells of 250 uA with a unit sigma of 2.5 %, a 40 MHz ring). A case that needs a broken cell gets
+its own copy of the file with one cell's current changed. In every window the bench checks the
+periods, the count against the ring's (within 2), DIS, MUXEN and OSCEN, and the model's outputs with the
+measured cell on neither side. In conversion it checks D against the LUT, that every cell is on one
+side, and that no gated clock moves. Where a case prints its counts and LUT, the order is compared with
+the reference on the counts read back. The bench prints ``failures`` (row ``logic_bench``), and its
+reset case prints ``unknown_outputs`` (row ``logic_reset``) and ``reset_value_err`` (row
+``logic_reset_values``).
 
-   * - case
-     - figure
-     - row
-     - sequence
-   * - partial
-     - ``logic_cases.partial_m_err``
-     - cal_partial_m
-     - partial runs reuse the stored M, and a full run that dies after its probe clears M
-   * - b2b
-     - ``logic_cases.b2b_order_err``
-     - cnt_b2b
-     - count-port writes one a clock, then a partial run, with the LUT compared with the reference
-   * - resort
-     - ``logic_cases.resort_err``
-     - cal_resort
-     - the same passing run twice (M = 4, cells 6 and 7 at 700, the others at 850), and counts with
-       cell 1 23 % above the median, which must fail from reset and after a clean run
-   * - m_on_start
-     - ``logic_cases.m_on_start_err``
-     - cnt_m_on_start
-     - M written on the start edge: 11 over a stored 10, 4 over none, 0 over a stored 4, and a
-       full run, whose probe overrides the write
-   * - reset
-     - ``logic.unknown_outputs``, ``logic.reset_value_err``
-     - logic_reset, logic_reset_values
-     - every output bit that is ever X or Z from power-up, through reset and 25 cycles after it,
-       then the reset values of outputs, count file and LUT
-   * - errors
-     - none
-     - none
-     - each error kind, a CAL_START and a port write inside a run (``tests/test_rtl.py``)
-   * - windows
-     - none
-     - none
-     - each window's count against ``measure/counts.py`` from the same edges (``tests/test_rtl.py``)
+============== ==============================================================================================
+case           sequence
+============== ==============================================================================================
+full           CAL_N = 14, N_TARGET = 850: the probe, M, the counts read back against each window, the order
+no_edge        cell 5 with no ring edge: CAL_ERR in its window, LUT kept, M cleared
+overflow       cell 9 at 0.4 of the current, counted past 2047: CAL_ERR when its window ends
+outlier        cell 4 at 1.3 of the current: every window, then CAL_ERR in the median check, LUT kept
+cal_n          CAL_N = 0 and 15 refused before any window, then a full run
+no_m           a partial run with no M stored refused, then a full and a partial run
+start_in_run   CAL_START pulsed in a run: ignored, one run, CAL_DONE
+reset_in_run   RST_N after seven windows: every output low at once, the file and LUT cleared, a full run after
+l1             a partial run repeated, then the other counts 15 % up and 13 % down, each judged on its own median
+l5             M + 1 written on a partial run's start edge and used by its windows, then M = 0 refused
+c2             a partial run over the M that the full run stored, the other counts kept
+c3             fourteen port writes on successive clocks, then one rewritten inside its own division
+f2             a lone idle write divided within 14 cycles with the gate closed, gates closed two cycles after
+               CAL_DONE
+reset          every output bit that is ever X or Z from power-up, through reset and 25 cycles after it, then
+               the reset values of outputs, count file and LUT
+============== ==============================================================================================
 
-``tests/faults/fault_logic.patch`` plants the stale ``s1_done`` back into bp_cal, and row cal_resort
-must catch it. On the RTL of commit 0f33dc9, which had neither the wait on ``sort_start`` nor the
-start-edge M, ``python3 benches/logic_cases.py`` gave resort_err = 3 and m_on_start_err = 4.
+The `logic_cases` bench (``benches/logic_cases.py``, ``benches/logic_cases_tb.sv``) runs the sequences
+that once failed against a ring model in the testbench whose edges never fall on a CLK edge, each
+judged by its own row.
 
-Results of ``signoff sim signoff/bucket_pair.toml logic_cases --corner tt`` and
-``signoff sim signoff/bucket_pair.toml logic --corner tt`` on this RTL:
+============== =================================== ================= ====================================================
+case           figure                              row               sequence
+============== =================================== ================= ====================================================
+partial        ``logic_cases.partial_m_err``       cal_partial_m     partial runs reuse the stored M, and a full run that
+                                                                     dies after its probe clears M
+b2b            ``logic_cases.b2b_order_err``       cnt_b2b           count-port writes one a clock, then a partial run,
+                                                                     with the LUT compared with the reference
+resort         ``logic_cases.resort_err``          cal_resort        the same passing run twice, counts 30 % above the
+                                                                     last run's, and counts with cell 1 23 % above the
+                                                                     median, which must fail from reset and after a
+                                                                     clean run
+m_on_start     ``logic_cases.m_on_start_err``      cnt_m_on_start    M written on the start edge: 11 over a stored 10,
+                                                                     4 over none, 0 over a stored 4, and a full run
+idle_write     ``logic_cases.idle_write_err``      cnt_idle_write    four lone idle writes (counts 1 to 2047), each
+                                                                     divided within 14 cycles, the gate closed after it
+gate_off       ``logic_cases.gate_off_err``        gate_off          both enables low two cycles after CAL_DONE and
+                                                                     CAL_ERR, and no gated edge in conversion
+errors         none                                none              each error kind, the median's bounds at 20 % and
+                                                                     22 %, a CAL_START and a port write inside a run
+                                                                     (``tests/test_rtl.py``)
+windows        none                                none              each window's count against ``measure/counts.py``
+                                                                     from the same edges (``tests/test_rtl.py``)
+============== =================================== ================= ====================================================
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
+``tests/faults/fault_logic.patch`` plants the stale ``s1_done`` back into bp_cal. With the bounds
+registered, the slip takes the previous run's median, so the resort case holds a run whose counts are
+30 % above the last run's, and row cal_resort catches it (``resort_err`` = 1 with the patch applied,
+``python3 benches/logic_cases.py`` on a copy, 23 December 2026).
 
-   * - figure
-     - value
-     - limit
-   * - partial_m_err
-     - 0
-     - 0
-   * - b2b_order_err
-     - 0
-     - 0
-   * - resort_err
-     - 0
-     - 0
-   * - m_on_start_err
-     - 0
-     - 0
-   * - unknown_outputs
-     - 0
-     - 0
-   * - reset_value_err
-     - 0
-     - 0
+Results of ``signoff sim signoff/bucket_pair.toml logic_cases`` and
+``signoff sim signoff/bucket_pair.toml logic`` on this RTL (23 December 2026):
+
+==================== ======= =======
+figure               value   limit
+==================== ======= =======
+partial_m_err        0       0
+b2b_order_err        0       0
+resort_err           0       0
+m_on_start_err       0       0
+idle_write_err       0       0
+gate_off_err         0       0
+failures             0       0
+unknown_outputs      0       0
+reset_value_err      0       0
+==================== ======= =======

@@ -1,18 +1,3 @@
-"""The count that bp_meas must give, from the analog edge times (design review R8), and M.
-
-bp_meas (the logic notes, section "Window", say exactly which edges a count spans) samples OSC on both CLK edges. In each
-domain (rising CLK edges, falling CLK edges):
-- the domain's arm edge is the CLK edge of that domain at which its arm flop is set: for the rising
-  domain the rising edge WAIT rising edges after the one that launched DIS_i, MUXEN_i and
-  OSCEN; for the falling domain the first falling edge after that;
-- the OSC rising crossings after the arm edge are numbered T1, T2, ...; T1 starts the dropped
-  period, T2 starts the count, T(M+2) ends it;
-- the domain's count is the number of its own CLK edges e with T2 < e <= T(M+2).
-The count is the sum of the two domains' counts, in half reference periods.
-
-Edge times are those the logic sees: CLK and OSC crossing the logic's input threshold.
-"""
-
 import math
 
 import numpy as np

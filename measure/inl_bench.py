@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import counts_model, linearity, rtl_sort, sort3s, waves
+from measure import counts_model, linearity, model_params, model_sweep, rtl_sort, sort3s, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 N_TARGET = 850
@@ -209,7 +209,8 @@ def main():
     natural = [code_pattern(code, positions(NATURAL)) for code in range(CODES)]
     holds = [HOLD_SINGLE] * len(singles) + [HOLD_CODE] * CODES
     ngspice(core_deck(header, netlist, vdd, singles + natural, holds, "core1.txt"), "core1", folder)
-    half, natural_ip, raw = first_sweep(*sample(folder / "core1.txt", holds, vdd))
+    first = sample(folder / "core1.txt", holds, vdd)
+    half, natural_ip, raw = first_sweep(*first)
 
     # RING CURVE ABOUT THE CELLS' MEAN
     mean = float(np.mean(half))
@@ -232,6 +233,11 @@ def main():
     ngspice(core_deck(header, netlist, vdd, sorted_codes, code_holds, "core2.txt"), "core2", folder)
     cal = second_sweep(*sample(folder / "core2.txt", code_holds, vdd), raw)
 
+    # MODEL AT THE SAME CELLS AND ORDER
+    model = model_sweep.run(folder / "model", model_sweep.differential_cells(*first), curve, natural + sorted_codes)
+    model_raw, model_cal = linearity.inl(model[:CODES]), linearity.inl(model[CODES:])
+    model_err = model_sweep.inl_gap([model[:CODES], model[CODES:]], [raw, cal])
+
     binary = natural_ip[[1 << k for k in range(BINARY)]] - natural_ip[0]
     (folder / "inl_result.txt").write_text(
         "cells_uA " + " ".join(f"{c * 1e6:.4f}" for c in [*half, *binary]) + "\n"
@@ -239,11 +245,14 @@ def main():
         + f"counts {' '.join(map(str, counts))}\n"
         + "order " + " ".join(f"({a},{b})" for a, b in order) + "\n"
         + "inl_raw " + " ".join(f"{v:.4f}" for v in linearity.inl(raw)) + "\n"
-        + "inl_cal " + " ".join(f"{v:.4f}" for v in linearity.inl(cal)) + "\n")
+        + "inl_cal " + " ".join(f"{v:.4f}" for v in linearity.inl(cal)) + "\n"
+        + "model_raw " + " ".join(f"{v:.4f}" for v in model_raw) + "\n"
+        + "model_cal " + " ".join(f"{v:.4f}" for v in model_cal) + "\n")
     waves.figure("inl_raw_lsb", linearity.worst(linearity.inl(raw)))
     waves.figure("dnl_raw_lsb", linearity.worst(linearity.dnl(raw)))
     waves.figure("inl_cal_lsb", linearity.worst(linearity.inl(cal)))
     waves.figure("dnl_cal_lsb", linearity.worst(linearity.dnl(cal)))
+    waves.figure("model_err_lsb", model_err)
     waves.figure("n_target", N_TARGET)
     waves.figure("m_periods", m)
     waves.figure("ring_s", curve[2])
@@ -256,6 +265,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, waves.WaveError, linearity.SweepError, counts_model.CurveError, rtl_sort.RtlError,
-            sort3s.SortError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+            sort3s.SortError, model_sweep.SweepRunError, model_params.ParameterError, KeyError, ValueError,
+            subprocess.TimeoutExpired) as error:
         print(f"inl bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import rtl_sort
 from measure.waves import WaveError, crossings, figure, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["bp_div", "bp_meas", "bp_sort3s", "bp_lut", "bp_cal", "bp_top"]
 TESTBENCH = ROOT / "benches" / "osc_cycles_tb.sv"
 
 F_REF = 250e6
@@ -32,7 +32,10 @@ def sequence_times(first_ns, other_ns, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / "osc_cycles.vvp"
-    sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL] + [str(TESTBENCH)]
+    try:
+        sources = [str(TESTBENCH)] + rtl_sort.logic_sources()
+    except rtl_sort.RtlError as error:
+        raise OscError(str(error)) from None
     build = subprocess.run(["iverilog", "-g2012", "-o", str(program), *sources],
                            capture_output=True, text=True)
     if build.returncode != 0:

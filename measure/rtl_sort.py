@@ -1,13 +1,4 @@
-"""The logic's own order and LUT for 14 counts: benches/sort3s_run.sv run in Icarus.
-
-rtl_order(counts, workdir) compiles the bench with rtl/bp_div.sv, rtl/bp_sort3s.sv and rtl/bp_lut.sv
-(the modules that bp_top uses for dividing and sorting) into workdir, writes the counts there, runs
-it and returns (order, masks): seven (a, b) pairs in switching order and the eight LUT entries read
-back through CODE -> D. Any compile or run error, a missing line or a line it cannot parse fails.
-
-Run as `python3 -m measure.rtl_sort FILE [WORKDIR]` on a file of 14 counts.
-"""
-
+import os
 import re
 import subprocess
 import sys
@@ -19,12 +10,31 @@ from measure import sort3s
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "sort3s_run.sv", ROOT / "rtl" / "bp_div.sv",
            ROOT / "rtl" / "bp_sort3s.sv", ROOT / "rtl" / "bp_lut.sv"]
+
+# bp_top and its modules, and the kit's Verilog for its clock gates
+LOGIC = ["bp_div", "bp_meas", "bp_sort3s", "bp_lut", "bp_cal", "bp_top"]
+KIT_VERILOG = ["sg13g2_udp.v", "sg13g2_stdcell.v"]
 PAIR = re.compile(r"\((\d+),(\d+)\)")
 KNOWN = ("order", "masks", "div_cycles", "sort_cycles")
 
 
 class RtlError(RuntimeError):
     """The logic's bench did not compile, did not run, or printed something unexpected."""
+
+
+def logic_sources():
+    """iverilog arguments for bp_top: the RTL, then the kit's cells as libraries (-l), so that only
+    the cells bp_top instantiates are elaborated."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RtlError("PDK_ROOT is not set: the clock gates come from the kit's Verilog")
+    kit = Path(pdk) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    args = [str(ROOT / "rtl" / f"{name}.sv") for name in LOGIC]
+    for name in KIT_VERILOG:
+        if not (kit / name).is_file():
+            raise RtlError(f"{kit / name}: missing")
+        args += ["-l", str(kit / name)]
+    return args
 
 
 def compile_bench(workdir):

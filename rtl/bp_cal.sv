@@ -4,7 +4,8 @@
 module bp_cal #(
     parameter int WAIT = 12   // mux and ring settle in about 15 ns (osc bench); 48 ns leaves 3x that
 ) (
-    input  logic              clk,
+    input  logic              clk,        // free clock: CAL_START synchroniser and count-port read
+    input  logic              gclk,       // gated clock: everything else
     input  logic              rst_n,
     input  logic              cal_start,
     input  logic [3:0]        cal_n,
@@ -18,6 +19,7 @@ module bp_cal #(
     output logic              cal_done,
     output logic              cal_err,
     output logic              run,
+    output logic              start_edge,
 
     // bp_meas
     output logic              arm,
@@ -28,6 +30,7 @@ module bp_cal #(
     input  logic              ms_done,
     input  logic [11:0]       ms_count,
     input  logic              ms_ovf,
+    input  logic              ms_zero,
     input  logic              ms_tmo,
 
     // bp_sort3s
@@ -47,12 +50,11 @@ module bp_cal #(
     end
 
     typedef enum logic [3:0] {
-        C_IDLE, C_GAP, C_WAIT, C_MEAS, C_MCALC, C_SORT1, C_CHECK, C_SORT2
+        C_IDLE, C_START, C_GAP, C_WAIT, C_MEAS, C_MCALC, C_SORT1, C_CHECK, C_SORT2
     } cst_t;
     cst_t st;
 
     logic [2:0]  cs;          // CAL_START synchroniser and edge detector
-    logic        start_edge;
     logic [6:0]  m_reg;       // count file address 14
     logic [6:0]  m_now;
     logic [3:0]  ncell;       // CAL_N of the run
@@ -60,7 +62,7 @@ module bp_cal #(
     logic        probe;
     logic        mixed;       // new M stored, not all 14 counts taken over it yet
     logic [6:0]  wcnt;
-    logic [3:0]  chk;
+    logic [4:0]  chk;
     logic        chk_bad;
     logic        sorted;
 
@@ -71,26 +73,25 @@ module bp_cal #(
     assign m_now = (cnt_we && cnt_addr == 4'd14) ? cnt_wdata[6:0] : m_reg;
 
     // MEDIAN CHECK
-    // |2c - med2| * 5 <= med2 is |c - median| <= median / 5 exactly, and a zero count fails.
-    logic [10:0] cc;
-    logic [12:0] dev2;
-    logic [15:0] dev5;
-    logic        c_bad;
-    always_comb begin
-        cc    = counts[chk];
-        dev2  = ({1'b0, cc, 1'b0} >= {1'b0, med2}) ? ({1'b0, cc, 1'b0} - {1'b0, med2})
-                                                   : ({1'b0, med2} - {1'b0, cc, 1'b0});
-        dev5  = {dev2, 2'b00} + {3'b000, dev2};
-        c_bad = (cc == 11'd0) || (dev5 > {4'b0000, med2});
-    end
+    // |c - median| <= median / 5 is 2 * med2 <= 5c <= 3 * med2 exactly, with med2 the sum of the 7th
+    // and 8th counts, and a zero count fails. The bounds are registered when stage 1 ends. Each count
+    // is picked, multiplied and compared in three cycles, one count a cycle, and the verdict is
+    // registered before it reaches the run's enables.
+    logic [13:0] lo2, hi3;    // 2 * med2, 3 * med2
+    logic [10:0] cc;          // count picked
+    logic [13:0] c5;          // 5 * count
+    logic        cc_valid, c_valid, c_zero;
+    logic        c_bad, chk_fail;
+
+    assign c_bad = c_valid && (c_zero || c5 < lo2 || c5 > hi3);
 
     // RUN FAILURE
     logic fail;
     always_comb begin
         case (st)
-            C_IDLE, C_GAP, C_WAIT, C_MCALC, C_SORT1, C_SORT2: fail = 1'b0;
-            C_MEAS:  fail = ms_tmo || (ms_done && (ms_ovf || ms_count == 12'd0));
-            C_CHECK: fail = (chk == 4'd13) && (chk_bad || c_bad);
+            C_IDLE, C_START, C_GAP, C_WAIT, C_MCALC, C_SORT1, C_SORT2: fail = 1'b0;
+            C_MEAS:  fail = ms_tmo || (ms_done && (ms_ovf || ms_zero));
+            C_CHECK: fail = (chk == 5'd17) && chk_fail;
             default: fail = 1'b1;
         endcase
     end
@@ -109,7 +110,7 @@ module bp_cal #(
     end
 
     // SEQUENCE
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             st         <= C_IDLE;
             counts     <= '0;
@@ -122,6 +123,14 @@ module bp_cal #(
             wcnt       <= '0;
             chk        <= '0;
             chk_bad    <= 1'b0;
+            lo2        <= '0;
+            hi3        <= '0;
+            cc         <= '0;
+            c5         <= '0;
+            cc_valid   <= 1'b0;
+            c_valid    <= 1'b0;
+            c_zero     <= 1'b0;
+            chk_fail   <= 1'b0;
             sorted     <= 1'b0;
             dis        <= '0;
             muxen      <= '0;
@@ -155,17 +164,25 @@ module bp_cal #(
                     if (start_edge) begin
                         cal_done <= 1'b0;
                         cal_err  <= 1'b0;
-                        if (cal_n == 4'd0 || cal_n > 4'd14 || (cal_n != 4'd14 && m_now == 7'd0)) begin
-                            cal_err <= 1'b1;
-                        end else begin
-                            ncell   <= cal_n;
-                            mcell   <= '0;
-                            probe   <= (cal_n == 4'd14);
-                            periods <= (cal_n == 4'd14) ? 7'd8 : m_now;
-                            mixed   <= 1'b0;
-                            run     <= 1'b1;
-                            st      <= C_GAP;
-                        end
+                        ncell    <= cal_n;
+                        periods  <= m_now;
+                        st       <= C_START;
+                    end
+                end
+
+                // The start is judged a cycle after its edge, from registers, so that no port
+                // input reaches the run's enables within the cycle.
+                C_START: begin
+                    if (ncell == 4'd0 || ncell > 4'd14 || (ncell != 4'd14 && periods == 7'd0)) begin
+                        cal_err <= 1'b1;
+                        st      <= C_IDLE;
+                    end else begin
+                        mcell   <= '0;
+                        probe   <= (ncell == 4'd14);
+                        if (ncell == 4'd14) periods <= 7'd8;
+                        mixed   <= 1'b0;
+                        run     <= 1'b1;
+                        st      <= C_GAP;
                     end
                 end
 
@@ -222,15 +239,27 @@ module bp_cal #(
                 // Wait until sort_start has fallen: until the sort takes the start, s1_done still
                 // holds the flag of the previous sort, whose median is stale.
                 C_SORT1: if (s1_done && !sort_start) begin
-                    chk     <= '0;
-                    chk_bad <= 1'b0;
-                    st      <= C_CHECK;
+                    lo2      <= {1'b0, med2, 1'b0};
+                    hi3      <= {2'b00, med2} + {1'b0, med2, 1'b0};
+                    chk      <= '0;
+                    chk_bad  <= 1'b0;
+                    chk_fail <= 1'b0;
+                    cc_valid <= 1'b0;
+                    c_valid  <= 1'b0;
+                    st       <= C_CHECK;
                 end
 
+                // count chk is picked, count chk - 1 multiplied, count chk - 2 compared
                 C_CHECK: begin
+                    cc       <= (chk < 5'd14) ? counts[chk[3:0]] : 11'd0;
+                    cc_valid <= (chk < 5'd14);
+                    c5       <= {1'b0, cc, 2'b00} + {3'b000, cc};
+                    c_zero   <= (cc == 11'd0);
+                    c_valid  <= cc_valid;
                     if (c_bad) chk_bad <= 1'b1;
+                    if (chk == 5'd16) chk_fail <= chk_bad;
                     chk <= chk + 1'b1;
-                    if (chk == 4'd13 && !fail) st <= C_SORT2;
+                    if (chk == 5'd17 && !fail) st <= C_SORT2;
                 end
 
                 C_SORT2: if (sorted || sort_done) begin

@@ -1,4 +1,4 @@
-// Unsigned restoring divider, two quotient bits a cycle.
+// Unsigned radix-4 restoring divider, two quotient bits a cycle.
 `timescale 1ns / 1ps
 
 module bp_div #(
@@ -14,57 +14,70 @@ module bp_div #(
     output logic          done,
     output logic [NW-1:0] quo
 );
-    localparam int CW = $clog2(NW + 1);
+    // The first cycle takes one bit alone while 3d is registered, so the width is made odd: an even
+    // numerator gets a leading zero.
+    localparam int QW = NW + 1 - (NW % 2);
+    localparam int CW = $clog2(QW + 1);
 
+    logic [QW-1:0] q;          // numerator bits shift out at the top, quotient bits in at the bottom
     logic [DW-1:0] rem;
-    logic [DW-1:0] dvs;
-    logic [CW-1:0] left;
-    logic [DW:0]   trial;
-    logic          take;
+    logic [DW-1:0] d1;
+    logic [DW+1:0] d3;
+    logic [CW-1:0] left;       // two-bit steps still to go
+    logic          first;
 
-    // two restoring steps in series
-    logic [DW:0]   trial2;
-    logic          take2;
-    logic [DW-1:0] rem1;
-    logic [NW-1:0] quo1;
+    assign quo = q[NW-1:0];
 
-    assign trial  = {rem, quo[NW-1]};
-    assign take   = (trial >= {1'b0, dvs});
-    assign rem1   = take ? DW'(trial - {1'b0, dvs}) : trial[DW-1:0];
-    assign quo1   = {quo[NW-2:0], take};
-    assign trial2 = {rem1, quo1[NW-1]};
-    assign take2  = (trial2 >= {1'b0, dvs});
+    // ONE-BIT STEP
+    logic [DW:0] t1;
+    logic        take1;
+    assign t1    = {rem, q[QW-1]};
+    assign take1 = (t1 >= {1'b0, d1});
+
+    // TWO-BIT STEP
+    // The remainder stays below d, so t2 is below 4d; each difference has a borrow bit on top.
+    logic [DW+2:0] t2, s1, s2, s3;
+    logic [1:0]    digit;
+    logic [DW-1:0] rem2;
+    assign t2 = {1'b0, rem, q[QW-1 -: 2]};
+    assign s1 = t2 - {2'b00, d1};
+    assign s2 = t2 - {1'b0, d1, 1'b0};
+    assign s3 = t2 - {1'b0, d3};
+
+    assign digit = !s3[DW+2] ? 2'd3 : !s2[DW+2] ? 2'd2 : !s1[DW+2] ? 2'd1 : 2'd0;
+    assign rem2  = !s3[DW+2] ? s3[DW-1:0] : !s2[DW+2] ? s2[DW-1:0] : !s1[DW+2] ? s1[DW-1:0] : t2[DW-1:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            rem  <= '0;
-            dvs  <= '0;
-            quo  <= '0;
-            left <= '0;
-            busy <= 1'b0;
-            done <= 1'b0;
+            q     <= '0;
+            rem   <= '0;
+            d1    <= '0;
+            d3    <= '0;
+            left  <= '0;
+            first <= 1'b0;
+            busy  <= 1'b0;
+            done  <= 1'b0;
         end else begin
             done <= 1'b0;
             if (!busy) begin
                 if (start) begin
-                    rem  <= '0;
-                    dvs  <= den;
-                    quo  <= num;
-                    left <= CW'(NW);
-                    busy <= 1'b1;
+                    q     <= QW'(num);
+                    rem   <= '0;
+                    d1    <= den;
+                    left  <= CW'((QW - 1) / 2);
+                    first <= 1'b1;
+                    busy  <= 1'b1;
                 end
-            end else if (left == CW'(1)) begin
-                // odd NW, last bit alone
-                rem  <= rem1;
-                quo  <= quo1;
-                left <= '0;
-                busy <= 1'b0;
-                done <= 1'b1;
+            end else if (first) begin
+                rem   <= take1 ? DW'(t1 - {1'b0, d1}) : t1[DW-1:0];
+                q     <= {q[QW-2:0], take1};
+                d3    <= {2'b00, d1} + {1'b0, d1, 1'b0};
+                first <= 1'b0;
             end else begin
-                rem  <= take2 ? DW'(trial2 - {1'b0, dvs}) : trial2[DW-1:0];
-                quo  <= {quo1[NW-2:0], take2};
-                left <= left - CW'(2);
-                if (left == CW'(2)) begin
+                rem  <= rem2;
+                q    <= {q[QW-3:0], digit};
+                left <= left - 1'b1;
+                if (left == CW'(1)) begin
                     busy <= 1'b0;
                     done <= 1'b1;
                 end

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module bp_lut (
-    input  logic            clk,
+    input  logic            clk,       // free clock: D register
+    input  logic            lut_clk,   // gated clock: LUT
     input  logic            rst_n,
     input  logic            we,
     input  logic [6:0][3:0] ord_a,
@@ -26,7 +27,7 @@ module bp_lut (
     end
 
     // natural order after reset
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge lut_clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int k = 1; k < 8; k++) lut[k] <= 14'((1 << (2 * k)) - 1);
         end else if (we) begin

@@ -10,6 +10,7 @@ module bp_meas (
     output logic        done,
     output logic [11:0] count,
     output logic        ovf,
+    output logic        zero,
     output logic        tmo,
     input  logic [10:0] n_target,
     input  logic        mcalc,
@@ -25,6 +26,7 @@ module bp_meas (
     wst_t        st_r;
     logic [6:0]  per_r;
     logic [10:0] cnt_r;
+    logic [6:0]  per_last;         // periods - 1
 
     assign ev_r = r2 && !r3 && ar2;   // a rise sampled after the arm edge
 
@@ -32,9 +34,11 @@ module bp_meas (
         if (!rst_n) begin
             r1 <= 1'b0; r2 <= 1'b0; r3 <= 1'b0;
             ar1 <= 1'b0; ar2 <= 1'b0;
+            per_last <= '0;
         end else begin
             r1 <= osc; r2 <= r1; r3 <= r2;
             ar1 <= arm; ar2 <= ar1;
+            per_last <= periods - 1'b1;
         end
     end
 
@@ -60,7 +64,7 @@ module bp_meas (
                     if (cnt_r != 11'h7FF) cnt_r <= cnt_r + 1'b1;
                     if (ev_r) begin
                         per_r <= per_r + 1'b1;
-                        if (per_r + 1'b1 == periods) st_r <= W_DONE;
+                        if (per_r == per_last) st_r <= W_DONE;
                     end
                 end
                 default: ;
@@ -69,8 +73,10 @@ module bp_meas (
     end
 
     // FALLING DOMAIN
+    // Only flops cross from the rising domain (arm and periods - 1), so no logic has half a period.
     logic        f1, f2, f3;
     logic        af0, af1, af2;    // af0 is the falling domain's arm flop
+    logic [6:0]  per_last_f;       // per_last, taken into the falling domain
     logic        ev_f, ev_f_q;
     wst_t        st_f;
     logic [6:0]  per_f;
@@ -82,10 +88,12 @@ module bp_meas (
         if (!rst_n) begin
             f1 <= 1'b0; f2 <= 1'b0; f3 <= 1'b0;
             af0 <= 1'b0; af1 <= 1'b0; af2 <= 1'b0;
+            per_last_f <= '0;
             ev_f_q <= 1'b0;
         end else begin
             f1 <= osc; f2 <= f1; f3 <= f2;
             af0 <= arm; af1 <= af0; af2 <= af1;
+            per_last_f <= per_last;
             ev_f_q <= ev_f && (st_f != W_DONE);
         end
     end
@@ -111,7 +119,7 @@ module bp_meas (
                     if (cnt_f != 11'h7FF) cnt_f <= cnt_f + 1'b1;
                     if (ev_f) begin
                         per_f <= per_f + 1'b1;
-                        if (per_f + 1'b1 == periods) st_f <= W_DONE;
+                        if (per_f == per_last_f) st_f <= W_DONE;
                     end
                 end
                 default: ;
@@ -119,13 +127,43 @@ module bp_meas (
         end
     end
 
-    // RESULT AND TIMEOUT
-    logic [8:0] idle;
+    // HAND-OVER TO THE RISING DOMAIN
+    // The falling domain's state is taken on the next rising edge, and the sum is registered before
+    // bp_cal sees it, so nothing from the falling edge reaches the count file in half a period. The
+    // edges counted are those of the window, so the count does not change, only its latency.
+    logic        f_done, ev_fr;
+    logic [10:0] cnt_fr;
 
-    // Each domain counts its own CLK edges, so the sum is in half reference periods.
-    assign done  = (st_r == W_DONE) && (st_f == W_DONE);
-    assign count = {1'b0, cnt_r} + {1'b0, cnt_f};
-    assign ovf   = count > 12'd2047;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            f_done <= 1'b0;
+            ev_fr  <= 1'b0;
+            cnt_fr <= '0;
+            done   <= 1'b0;
+            count  <= '0;
+            ovf    <= 1'b0;
+            zero   <= 1'b0;
+        end else if (!arm) begin
+            f_done <= 1'b0;
+            ev_fr  <= 1'b0;
+            cnt_fr <= '0;
+            done   <= 1'b0;
+            count  <= '0;
+            ovf    <= 1'b0;
+            zero   <= 1'b0;
+        end else begin
+            f_done <= (st_f == W_DONE);
+            ev_fr  <= ev_f_q;
+            cnt_fr <= cnt_f;
+            done   <= (st_r == W_DONE) && f_done;
+            count  <= {1'b0, cnt_r} + {1'b0, cnt_fr};
+            ovf    <= ({1'b0, cnt_r} + {1'b0, cnt_fr}) > 12'd2047;
+            zero   <= (cnt_r == 11'd0) && (cnt_fr == 11'd0);
+        end
+    end
+
+    // TIMEOUT
+    logic [8:0] idle;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -134,7 +172,7 @@ module bp_meas (
         end else if (!arm) begin
             idle <= '0;
             tmo  <= 1'b0;
-        end else if ((ev_r && st_r != W_DONE) || ev_f_q || done) begin
+        end else if ((ev_r && st_r != W_DONE) || ev_fr || done) begin
             idle <= '0;
         end else if (idle == 9'd255) begin
             tmo <= 1'b1;

@@ -8,14 +8,12 @@ from measure import sort3s
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import logic  # noqa: E402
 import logic_cases  # noqa: E402
 from logic_cases import CaseError  # noqa: E402
 
 HAND = [800, 900, 1000, 1100, 1200, 1300, 1400, 1500, 1600, 1700, 1800, 1900, 2000, 2047]
 HAND_MASKS = "0000 0804 0a14 2a15 2ad5 2edd 2ffd 3fff".split()   # order (11,2) (9,4) (13,0) (7,6) (10,3) (8,5) (12,1)
 FINISH = "benches/logic_cases_tb.sv:552: $finish called at 215000 (1ps)\n"
-RESET = "unknown_outputs = 0\nreset_value_err = 0\n" + FINISH
 
 
 def hexes(pairs):
@@ -128,22 +126,7 @@ def test_b2b_count_file(tmp_path):
             logic_cases.read_b2b_counts(good)
 
 
-# RESET FIGURES
-def test_reset_figures_known_answer():
-    assert logic.reset_figures({"unknown_outputs": "2", "reset_value_err": "0"}) == \
-        {"unknown_outputs": 2, "reset_value_err": 0}
-    assert logic.reset_figures({"unknown_outputs": "4", "reset_value_err": "1"})["unknown_outputs"] == 4
-
-
-@pytest.mark.parametrize("found", [{"unknown_outputs": "0"}, {"reset_value_err": "0"},
-                                   {"unknown_outputs": "62", "reset_value_err": "0"},
-                                   {"unknown_outputs": "x", "reset_value_err": "0"}])
-def test_reset_figures_reject_missing_or_impossible(found):
-    with pytest.raises(CaseError):
-        logic.reset_figures(found)
-
-
-# THE BENCHES' EXITS
+# THE BENCH'S EXITS
 def fake_icarus(monkeypatch, stdout, returncode=0, stderr=""):
     def run(command, **_):
         if command[0] == "iverilog":
@@ -153,33 +136,13 @@ def fake_icarus(monkeypatch, stdout, returncode=0, stderr=""):
     monkeypatch.setattr(logic_cases.subprocess, "run", run)
 
 
-def test_logic_bench_prints_the_reset_figures(monkeypatch, capsys):
-    fake_icarus(monkeypatch, RESET.replace("unknown_outputs = 0", "unknown_outputs = 3"))
-    assert logic.main([]) == 0
-    assert capsys.readouterr().out.splitlines() == ["unknown_outputs = 3", "reset_value_err = 0"]
-
-
-@pytest.mark.parametrize("stdout, returncode, stderr", [
-    (RESET, 1, ""),
-    (RESET, 0, "VCD warning\n"),
-    (RESET.replace(FINISH, ""), 0, ""),
-    (RESET.replace("reset_value_err = 0\n", ""), 0, ""),
-    (RESET.replace("= 0\nreset", "= none\nreset"), 0, ""),
-])
-def test_logic_bench_fails_on_bad_icarus_runs(monkeypatch, capsys, stdout, returncode, stderr):
-    fake_icarus(monkeypatch, stdout, returncode, stderr)
-    assert logic.main([]) == 1
-    assert capsys.readouterr().out == ""
-
-
 def test_logic_cases_fail_on_a_case_that_stops(monkeypatch, capsys):
     fake_icarus(monkeypatch, "partial_m_err = 0\n" + FINISH, returncode=1)
     assert logic_cases.main([]) == 1
     assert capsys.readouterr().out == ""
 
 
-def test_benches_fail_when_icarus_cannot_compile(tmp_path, capsys):
+def test_logic_cases_fail_when_icarus_cannot_compile(tmp_path, capsys):
     missing = tmp_path / "no_such_tb.sv"
-    assert logic.main([str(tmp_path / "a")], testbench=missing) == 1
     assert logic_cases.main([str(tmp_path / "b")], testbench=missing) == 1
     assert capsys.readouterr().out == ""

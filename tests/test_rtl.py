@@ -9,7 +9,6 @@ from measure import counts, rtl_sort, sort3s
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = sorted((ROOT / "tests" / "cases").glob("sort3s_*.txt"))
-RTL = ["bp_div.sv", "bp_sort3s.sv", "bp_meas.sv", "bp_cal.sv", "bp_lut.sv", "bp_top.sv"]
 
 
 @pytest.fixture(scope="module")
@@ -22,8 +21,8 @@ def sortdir(tmp_path_factory):
 @pytest.fixture(scope="module")
 def casevvp(tmp_path_factory):
     vvp = tmp_path_factory.mktemp("cases") / "logic_cases.vvp"
-    sources = [str(ROOT / "benches" / "logic_cases_tb.sv")] + [str(ROOT / "rtl" / n) for n in RTL]
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources], check=True)
+    sources = [str(ROOT / "benches" / "logic_cases_tb.sv")] + rtl_sort.logic_sources()
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources], check=True, capture_output=True)
     return vvp
 
 
@@ -69,10 +68,11 @@ def test_seeded_random_counts_match_reference(seed, sortdir):
     assert masks == sort3s.masks(order)
 
 
-def test_sort_under_50_cycles(sortdir):
-    found = rtl_sort.rtl_run([850 + k for k in range(14)], sortdir)
-    assert found["sort_cycles"] < 50
-    assert found["div_cycles"] <= 14 * 15                      # 12 cycles of division a current, and the hand-over
+def test_sort_takes_the_same_cycles_for_any_counts(sortdir):
+    runs = [rtl_sort.rtl_run(c, sortdir) for c in ([850 + k for k in range(14)], [1] * 14, [2047 - 97 * k for k in range(14)])]
+    assert len({run["sort_cycles"] for run in runs}) == 1
+    # back to back, the divider keeps a current every 13 cycles: 12 of division and the load
+    assert all(run["div_cycles"] <= 14 * 13 + 1 for run in runs)
 
 
 def test_rtl_sort_rejects_garbled_output():

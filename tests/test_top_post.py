@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from benches import top_plan as plan
-from measure import sort3s, top_post
+from measure import rtl_sort, sort3s, top_post
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -244,10 +244,10 @@ def icarus_cal_done(tmp_path, osc_period_ns):
             word = word << 1 | bit
         rows.append(f"{word:011x}")
     (tmp_path / "inputs.hex").write_text("\n".join(rows) + "\n")
-    sources = [str(CASES / "top_sequence_tb.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources = [str(CASES / "top_sequence_tb.sv"), str(ROOT / "rtl" / "bp_cosim.sv")] + rtl_sort.logic_sources()
     subprocess.run(["iverilog", "-g2012", f"-Ptop_sequence_tb.CYCLES={cycles}",
                     f"-Ptop_sequence_tb.OSC_PERIOD={osc_period_ns}", "-o", "seq.vvp", *sources],
-                   cwd=tmp_path, check=True)
+                   cwd=tmp_path, check=True, capture_output=True)
     run = subprocess.run(["vvp", "-n", "seq.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120, check=True)
     found = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
     return int(found["cal_done_cycle"]), int(found["cal_err"])

@@ -1,0 +1,34 @@
+#!/bin/sh
+set -eu
+if [ $# -ne 1 ] || [ "${1#-}" != "$1" ]; then
+    echo "usage: flow/run.sh WORKDIR" >&2
+    exit 2
+fi
+root=$(cd "$(dirname "$0")/.." && pwd)
+mkdir -p "$1"
+work=$(cd "$1" && pwd)
+platform=$FLOW_HOME/platforms/ihp-sg13g2
+results=$work/results/ihp-sg13g2/bp_top/base
+
+# FLOW
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 route \
+        > "$work/flow.log" 2>&1; then
+    tail -n 30 "$work/flow.log" >&2
+    echo "flow/run.sh: the flow failed, see $work/flow.log" >&2
+    exit 1
+fi
+
+# TIMING AND POWER
+mkdir -p "$work/timing"
+sta() {
+    BP_CORNER=$1 BP_LIB=$platform/lib/$2 BP_RC_SCALE=$3 BP_ODB=$results/5_route.odb \
+    BP_SDC=$root/flow/bp_top.sdc BP_RCX_RULES=$platform/rcx_patterns.rules BP_OUT=$work/timing \
+        openroad -threads 1 -no_init -exit "$root/flow/$4" > "$work/timing/$4.$1.log" 2>&1 || {
+        tail -n 30 "$work/timing/$4.$1.log" >&2
+        echo "flow/run.sh: $4 failed at $1, see $work/timing/$4.$1.log" >&2
+        exit 1
+    }
+}
+sta slow sg13g2_stdcell_slow_1p08V_125C.lib 1.11 sta.tcl
+sta fast sg13g2_stdcell_fast_1p32V_m40C.lib 0.89 sta.tcl
+sta typ sg13g2_stdcell_typ_1p20V_25C.lib 1.0 power.tcl
