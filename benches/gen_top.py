@@ -1,8 +1,3 @@
-"""Writes the top bench's deck from benches/top_plan.py and tests/cases/top_preload.txt.
-
-    python3 benches/gen_top.py [FOLDER]      (benches/top.sp, or FOLDER/top.sp)
-"""
-
 import sys
 from pathlib import Path
 
@@ -15,6 +10,8 @@ MAX_STEP = 0.5e-9
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 EDGE = 100e-12
 R_IN = 200
+USAGE = "usage: python3 benches/gen_top.py [FOLDER]  (writes benches/top.sp, or FOLDER/top.sp)"
+
 
 # The logic's input vector, most significant bit first (rtl/bp_cosim.sv): analog node of each bit.
 def input_nodes():
@@ -181,7 +178,7 @@ def deck(preload):
 
 def main(argv):
     if len(argv) > 2:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     path = Path(argv[1]) / DECK.name if len(argv) == 2 else DECK
     path.parent.mkdir(parents=True, exist_ok=True)

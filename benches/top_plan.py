@@ -1,5 +1,3 @@
-"""Schedule of the top bench, shared by benches/gen_top.py and measure/top_post.py."""
-
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -18,7 +18,9 @@ Three-Stage Current Source Sorting" (Mohyar and Kobayashi, sections 2 and 4).
 Performance
 -----------
 
-RESULTS_RUN
+Figures from the whole `.ci/run` on a clean clone of commit faaecfd (2026-12-23), over the four locked corners,
+the crossings that rows name and five mismatch seeds where a row asks for them. Both configurations ended
+SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -66,28 +68,28 @@ RESULTS_RUN
      - transistors and RTL
    * - 5, median INL after over before, 200 draws (cal_gain)
      - 0.6
-     - CAL_GAIN
-     - CAL_GAIN_WHERE
+     - 0.536 (0.523 to 0.536)
+     - tt, of 4 corners
      - model
    * - 6, SFDR near fs/10 after calibration (sfdr), worst of 20 draws
      - 50 dBc (58 stretch)
-     - SFDR_FIG
-     - SFDR_WHERE
+     - 65.5 dBc (65.5 to 67.2)
+     - ss_cold, of 4 corners
      - model
    * - 7, supply current at full-scale code (supply)
      - 10 mA
-     - SUPPLY_FIG
+     - 5.46 mA (4.37 transistors, 1.09 logic)
      - tt
      - transistors and routed logic (estimate)
    * - model against the transistors' INL curve (model_fit)
      - 0.15 LSB
-     - MODEL_FIT
-     - MODEL_FIT_WHERE
+     - 0.026 LSB (0.015 to 0.026)
+     - ff_hot seed 5, of 4 corners x 5 seeds
      - model and transistors
    * - whole DAC: settled 64-code ramp (function)
      - 0.5 LSB
-     - FUNCTION_FIG
-     - FUNCTION_WHERE
+     - 0.031 LSB (0.016 to 0.031)
+     - ff_hot, of 4 corners
      - transistors and RTL
    * - whole DAC: counts and LUT (measure, lut)
      - 1 count, 0
@@ -101,7 +103,7 @@ RESULTS_RUN
      - RTL and model
    * - stock flow: route violations, setup and hold slack at the slow and fast corners with 5 % derate
      - 0, 0 ns, 0 ns
-     - FLOW_FIG
+     - 0, +0.071 ns, +0.054 ns
      - slow and fast
      - routed logic
 

@@ -36,7 +36,8 @@ Where the design departs from the plan, the departure is in the last section.
      - serious
      - At -40 C the unit's overdrive falls and sigma_u rises; at W*L = 2.5 um^2 a fixed seed fails ``dnl_cal``.
      - Unit W*L >= 4 um^2.
-     - `inl` bench, rows ``dnl_cal``, ``inl_cal`` over 5 seeds at each corner; it prints ``cell_sigma_pct``.
+     - `inl` bench, rows ``dnl_cal``, ``inl_cal`` over 5 seeds at each corner; it prints ``cell_sigma_pct``,
+       and `model` prints the unit sigma from the simulated gm/I and the kit's mismatch.
    * - R4
      - serious
      - Row 5 at 85 C fails with 0.05 LSB of code-dependent systematic INL.
@@ -120,7 +121,8 @@ Where the design departs from the plan, the departure is in the last section.
        and `top` use that netlist; the model takes its cell currents from it.
      - The `unit_array` configuration extracts the drawn array with resistance, 255 unit devices kept: the
        `array` bench (row ``array_carry``) and ``settle_drawn``. `inl`, `settle` and `top` take the
-       capacitance-only extraction (listed as ``array_rc_in_core``), and the model is not built yet.
+       capacitance-only extraction, and so does the model's block simulation of the cell currents (listed as
+       ``array_rc_in_core``).
    * - C2
      - serious
      - A partial calibration (CAL_N < 14) probed a new M, so fresh counts and retained ones spanned different

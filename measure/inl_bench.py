@@ -1,12 +1,3 @@
-"""Bench inl: INL and DNL of a static code sweep on transistors, before and after calibration.
-
-A command bench, run at the corner and mismatch sample that signoff gives. The first sweep holds each half
-cell alone, then all cells off, then every code in natural order; the ring's count-versus-current curve
-turns the half cells' currents into counts, the logic's own sorting modules give the order, and a second
-sweep of the same netlist runs every code in that order. Codes 0 to 31 switch only the binary cells,
-which are never reordered, so they must read the same in both sweeps.
-"""
-
 import os
 import re
 import subprocess

@@ -1,14 +1,3 @@
-"""Figures of the top bench: ramp_err_lsb, count_err and mask_err.
-
-    python3 -m measure.top_post [RUN_FOLDER] [--vdd V]      (signoff sets SIGNOFF_DIR and SIGNOFF_VDD)
-
-count_err is the largest |count read back - count expected| over the 14 counts and M: cells 0 and 1 are
-counted from the CLK edges that the synchroniser flops see inside the window timed on OSC, the others
-must read back as written. mask_err counts the switch states, over every ramp code and cell, that differ
-from the masks that the 3S-CS reference gives for the counts read back; a cell with both gates high or
-both low is wrong. ramp_err_lsb is the settled output's largest distance from the end-point line.
-"""
-
 import os
 import sys
 from pathlib import Path

@@ -7,8 +7,10 @@ cell through a mux, as the count of reference half periods over a fixed number o
 logic takes each cell's current as the reciprocal of its count, sorts the cells in three stages (3S-CS: pairs
 smallest with largest into seven virtual unary cells, then groups and orders the pairs), and writes the
 switching order into a look-up-table decoder. The five LSBs are binary cells. Everything analog is
-transistor-level SPICE on the kit's sg13_lv devices, rppd and cap_cmim; the logic is SystemVerilog. The 255
-unit sources are drawn (`layout/unit_array.py`), checked and extracted.
+transistor-level SPICE on the kit's sg13_lv devices, rppd and cap_cmim. The logic is SystemVerilog, clock-gated
+outside calibration, and goes through the kit's stock OpenROAD flow (`flow/`). The 255 unit sources are drawn
+(`layout/unit_array.py`), checked and extracted. A real-number model (`model/`) runs the full calibration with
+the real logic over 200 mismatch draws. The datasheet is `doc/datasheet.rst`.
 
 ```
  CLK 250 MHz  RST_N  CAL_START  CAL_N  N_TARGET  CNT port  CODE[7:0]     CAL_DONE CAL_ERR
@@ -36,10 +38,10 @@ unit sources are drawn (`layout/unit_array.py`), checked and extracted.
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit b56f09b (2026-12-23), over the four locked
+Figures from the whole `.ci/run` on a clean clone of commit b56f09b (2026-12-23; the model, logic bench, flow and supply rows from commit faaecfd), over the four locked
 corners (tt, ss_cold, ss_hot, ff_hot), the two crossings that rows name, and five mismatch seeds where a row
 asks for them. `signoff run signoff/bucket_pair.toml` ended SIGNOFF OPEN (all that failed is listed in
-`signoff/pending`) and `signoff run signoff/unit_array.toml` ended SIGNOFF PASS.
+`signoff/pending`; at faaecfd it ended SIGNOFF PASS) and `signoff run signoff/unit_array.toml` ended SIGNOFF PASS.
 
 In `bucket_pair` every block is on its schematic except the unit array, which is drawn and extracted with its
 capacitance (signoff prints these rows "on the schematic"). In `unit_array` the array is extracted with its
@@ -59,10 +61,13 @@ resistance too, and the rest of the core stays schematic.
 | 4, cell_time: time to measure one cell | <= 2 us | 1.848 us (1.808 to 1.848) | ss_cold; 4 corners | schematic, array drawn |
 | 4, count_step_fast | <= 0.25 % | 0.145 % | ff_hot at 1.08 V | schematic, array drawn |
 | 4, cell_time_slow | <= 2 us | 1.848 us | ss_cold at 1.32 V | schematic, array drawn |
-| 7, supply: converting at full-scale code | <= 10 mA | 4.37 mA, analog core only | tt | schematic, array drawn |
-| 5, cal_gain; 6, sfdr; model_fit | | not measured: the model is not built | | model |
+| 7, supply: converting at full-scale code | <= 10 mA | 5.46 mA (4.37 transistors, 1.09 routed logic, estimate) | tt | schematic, array drawn, routed logic |
+| 5, cal_gain: median INL after over before, 200 draws | <= 0.6 | 0.536 (0.523 to 0.536) | tt; 4 corners | model |
+| 6, sfdr: after calibration, worst of 20 draws | >= 50 dBc | 65.5 dBc (65.5 to 67.2) | ss_cold; 4 corners | model |
+| model_fit: model against the transistors' INL | <= 0.15 LSB | 0.026 LSB | ff_hot seed 5; 4 corners x 5 seeds | model and schematic |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus | RTL |
-| logic_bench; flow_routed, flow_setup, flow_hold | | not measured: not built | | |
+| logic_bench: failed checks around the model | 0 | 0 | Icarus | RTL and model |
+| flow_routed, flow_setup, flow_hold: stock flow, slow and fast, 5 % derate | 0, >= 0, >= 0 | 0, +0.071 ns, +0.054 ns | slow, fast | routed logic |
 
 The project's own rows in the same run, all met:
 
@@ -83,8 +88,9 @@ drain on the wrong cell) by LVS.
 
 ## CI time
 
-The same run took 40 minutes 31 seconds on this machine's 8 cores, and 290 CPU-minutes (user plus system,
-from `time`), against the plan's aim of 240. The two configurations run side by side; `unit_array` sets the
+The run of b56f09b took 40 minutes 31 seconds on this machine's 8 cores, and 290 CPU-minutes (user plus system,
+from `time`), against the plan's aim of 240. The run of faaecfd, with the model, the logic bench and two runs of the stock flow
+(flow and supply), took 91 minutes and 411 CPU-minutes. The two configurations run side by side; `unit_array` sets the
 wall time with its four settling runs on the resistive netlist. signoff reports no CPU time a run, so the
 table shares out each configuration's measured CPU time in proportion to its runs' wall times.
 
@@ -116,15 +122,17 @@ The tests (measurements, the 3S-CS reference, the logic in Icarus, the generator
 Each target installs the Python packages it uses (`requirements.txt`) and builds what it needs. `make build`
 compiles the logic, writes the generated files' copies and draws the array; `make inl`, `make settle`,
 `make osc`, `make supply`, `make logic`, `make logic_cases` and `make array` run one bench at the typical
-corner, `make count_pair` runs its bench at ss_hot over five seeds, and `make crossings` runs the blocks' shortest benches at the crossings of the specification's ranges
-(`doc/crossings.rst`). `.ci/run` installs what the project uses, builds, runs `make test` and then
+corner, `make model` the model's bench, `make flow` the stock flow (about 30 minutes on one core),
+`make count_pair` its bench at ss_hot over five seeds, and `make crossings` the blocks' shortest benches at
+the crossings of the specification's ranges (`doc/crossings.rst`). `.ci/run` installs what the project uses, builds, runs `make test` and then
 `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Sign-off
 
 The project needs `signoff`, its sign-off tool, installed on the machine, and the IHP SG13G2 kit under
 `$PDK_ROOT`; also ngspice with its d_cosim Icarus interface, Icarus Verilog, Yosys with read_slang, Magic,
-Netgen, KLayout, and python3 with numpy, pytest and the klayout module. `signoff run
+Netgen, KLayout, OpenROAD with the ORFS flow under `$FLOW_HOME`, and python3 with numpy, pytest, matplotlib
+and the klayout module. `signoff run
 signoff/bucket_pair.toml` judges the specification's rows at the locked corners, and `signoff run
 signoff/unit_array.toml` judges the drawn array (DRC, LVS, extraction, settle_drawn). The last line of each
 is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in
@@ -134,7 +142,8 @@ is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all tha
 
 `ip/` circuits (one leaf a file; `ip/dac_core.spice` instantiates them; `ip/gen_unit_array.py` writes the
 array's netlist and holds its placement and geometry), `layout/` the array's layout script, `rtl/` logic,
+`model/` the real-number model and its testbenches, `flow/` the ORFS configuration, SDC and flow script,
 `benches/` decks and command benches, `measure/` the Python that turns waveforms and sweeps into figures,
 `tests/` its tests (inputs in `tests/cases/`, planted faults in `tests/faults/`), `signoff/` the
-configurations, the locked limits and the pending list, `doc/` the design review, the design failures, the
-circuit and logic notes and the layout picture.
+configurations, the locked limits and the pending list, `doc/` the datasheet with its design notes and
+plots, the design review, the design failures, the logic notes and the crossings.
