@@ -90,20 +90,23 @@ drain on the wrong cell) by LVS.
 
 The run of b56f09b took 40 minutes 31 seconds on this machine's 8 cores, and 290 CPU-minutes (user plus system,
 from `time`), against the plan's aim of 240. The run of faaecfd, with the model, the logic bench and two runs of the stock flow
-(flow and supply), took 91 minutes and 411 CPU-minutes. The two configurations run side by side; `unit_array` sets the
-wall time with its four settling runs on the resistive netlist. signoff reports no CPU time a run, so the
+(flow and supply), took 91 minutes and 411 CPU-minutes. The table is from that run. The two configurations run side by
+side; there the two flow runs started late and set the wall time. signoff reports no CPU time a run, so the
 table shares out each configuration's measured CPU time in proportion to its runs' wall times.
 
 | configuration | bench | runs | CPU-minutes |
 |---|---|---|---|
-| bucket_pair | inl | 20 | 113 |
-| bucket_pair | top | 4 | 44 |
-| bucket_pair | settle | 4 | 25 |
-| bucket_pair | osc | 6 | 13 |
-| bucket_pair | count_pair | 5 | 10 |
-| bucket_pair | faults (osc at ss_cold with the fault, logic case) | 2 | 2 |
-| bucket_pair | supply, logic, logic_cases | 3 | 1 |
-| unit_array | settle (single step, resistive array) | 4 | 81 |
+| bucket_pair | inl | 20 | 125 |
+| bucket_pair | top | 4 | 53 |
+| bucket_pair | supply (transistor deck and its own run of the stock flow) | 1 | 44 |
+| bucket_pair | flow (the stock flow, timing at slow and fast) | 1 | 43 |
+| bucket_pair | settle | 4 | 27 |
+| bucket_pair | osc | 6 | 15 |
+| bucket_pair | count_pair | 5 | 11 |
+| bucket_pair | model | 4 | 7 |
+| bucket_pair | faults (circuit, logic, circuit against the model) | 3 + 4 | about 4 |
+| bucket_pair | logic, logic_cases | 2 | under 1 |
+| unit_array | settle (single step, resistive array) | 4 | 85 |
 | unit_array | array, DRC, LVS, extraction, fault | 4 + 4 | 1 |
 | | build and tests | | under 1 |
 
