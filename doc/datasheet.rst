@@ -283,6 +283,14 @@ How the figures are measured
 - `top` runs the whole DAC on transistors with the logic in Icarus through d_cosim: 12 counts written
   through the count port, cells 0 and 1 measured with N_TARGET = 50, the sort and the LUT write, then a
   64-code ramp at 250 MS/s.
+- `supply` averages the core's current over ten clock periods at full-scale code on transistors, and adds
+  the logic's from its own run of the stock flow to global routing: OpenROAD's power at the typical
+  Liberty, wires estimated from the global routes, CODE held, both clock gates shut and only the clock
+  toggling. The logic's share is an estimate. On the same netlist after detailed routing and extraction
+  the free-running part came to 1.307 mW, against 1.351 mW from the global routes (the supply bench of
+  the CI run of faaecfd, and flow/run.sh --global on 2026-12-23).
+- `flow` runs the stock flow through detailed routing, extracts the wires with the kit's rules, and times
+  the slow and the fast Liberty one a session with a 5 % derate.
 
 Design notes
 ------------

@@ -48,8 +48,8 @@ Where the design departs from the plan, the departure is in the last section.
      - Ungated calibration flip-flops draw 2.6 to 3.7 mA, and the transistor deck leaves the logic out of
        ``idd_ma``.
      - Clock-gate all but the CODE -> LUT -> D path; `supply` adds the routed logic's power.
-     - `supply` bench: the transistors' current and the routed logic's power from its own run of the flow,
-       the free-running and gated parts printed apart as estimates; row ``supply``.
+     - `supply` bench: the transistors' current and the logic's power from its own run of the flow to
+       global routing, the free-running and gated parts printed apart as estimates; row ``supply``.
    * - R6
      - minor
      - CAL_START re-triggered; outputs undefined after an error; a stuck mux or aliasing ring gave a wrong
@@ -74,7 +74,8 @@ Where the design departs from the plan, the departure is in the last section.
      - The rising-launch, falling-capture path from the logic into the drivers was timed by nothing.
      - ``set_output_delay -clock_fall`` from the latch setup and buffer delay.
      - `flow` bench, rows ``flow_setup`` and ``flow_hold``; the SDC's numbers from ``flow/latch.sp`` at
-       ss_hot and ff_hot (the latch's hold at fast and cold is not simulated, listed).
+       ss_hot, ff_hot and a fast, cold corner of its own (ff, 1.32 V, -40 C), where the hold needed is
+       under 0.005 ns against the SDC's 0.01 ns.
    * - R10
      - minor
      - Measurement headroom at ss_cold pushed the measured cell's cascode out of saturation.

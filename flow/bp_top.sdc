@@ -25,9 +25,10 @@ set_max_delay -ignore_clock_latency 1.0 -from $async_inputs
 set_false_path -hold -from $async_inputs
 
 # KIT BUFFER AND DRIVER LATCHES
-# Measured by signoff sim flow/latch.toml latch at ss_hot and ff_hot. The kit buffer in front of each
-# analog pin takes 0.12 ns at ss_hot and 0.06 ns at ff_hot. A latch's setup is 0.05 ns at ss_hot, where
-# the gates' crossing moves by 2 ps, and D may change from 0.01 ns after the rising edge at ff_hot.
+# Measured by signoff sim flow/latch.toml latch at ss_hot, ff_hot and ff_cold. The kit buffer in front
+# of each analog pin takes 0.12 ns at ss_hot and 0.06 ns at ff_hot and ff_cold. A latch's setup is
+# 0.05 ns at ss_hot, where the gates' crossing moves by 2 ps, and D may change from 0.01 ns after the
+# rising edge at ff_hot; at ff_cold a change 0.005 ns after it moves the held gate by 0.1 %.
 set buffer_slow  0.12
 set buffer_fast  0.06
 set latch_setup  0.05

@@ -4,10 +4,15 @@ read_liberty $::env(BP_LIB)
 read_db $::env(BP_ODB)
 read_sdc $::env(BP_SDC)
 set_propagated_clock [all_clocks]
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(BP_RCX_RULES)
-write_spef $out/typ.spef
-read_spef $out/typ.spef
+if {$::env(BP_STAGE) eq "grt"} {
+    source $::env(BP_SET_RC)
+    estimate_parasitics -global_routing
+} else {
+    define_process_corner -ext_model_index 0 X
+    extract_parasitics -ext_model_file $::env(BP_RCX_RULES)
+    write_spef $out/typ.spef
+    read_spef $out/typ.spef
+}
 
 # ACTIVITY
 # Converting at a held full-scale code: every input still and CAL_START low, so both clock gates are

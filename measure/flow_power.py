@@ -67,7 +67,7 @@ def main(argv):
     work = Path(where).resolve()
     try:
         core = core_current((work / "run.log").read_text())
-        run = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work / "flow")], cwd=ROOT)
+        run = subprocess.run([str(ROOT / "flow" / "run.sh"), "--global", str(work / "flow")], cwd=ROOT)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"supply: the flow took {(used.ru_utime + used.ru_stime) / 60:.1f} CPU-minutes (user and system)")
         if run.returncode != 0:
@@ -78,8 +78,8 @@ def main(argv):
         return 1
 
     found = figures(core, parts)
-    print("Logic current is an estimate: OpenROAD's power on the routed netlist, typical Liberty, code held,")
-    print("both clock gates shut and only the clock toggling.")
+    print("Logic current is an estimate: OpenROAD's power after global routing, wires estimated from the")
+    print("global routes, typical Liberty, code held, both clock gates shut and only the clock toggling.")
     for part in PARTS:
         row = parts[part]
         print(f"logic {part}: {int(row['instances'])} cells, {int(row['registers'])} registers, "
