@@ -23,12 +23,13 @@ def read(path):
 
 
 def figures(work):
-    """Figures of a finished run of flow/run.sh in work, and the worst paths behind them."""
+    """(figures, route counts, worst paths) of a finished flow/run.sh in work."""
     drc = drc_violations(read(work / "reports" / DESIGN / "5_route_drc.rpt"))
     log = read(work / "logs" / DESIGN / "5_2_route.log")
     if router_violations(log) != drc:
         raise FlowError(f"the router counted {router_violations(log)} violations, its report lists {drc}")
     antenna = antenna_violations(log)
+
     timing = work / "timing"
     setup = worst({c: read_checks(read(timing / f"setup_{c}.json"), f"setup_{c}.json") for c in CORNERS})
     hold = worst({c: read_checks(read(timing / f"hold_{c}.json"), f"hold_{c}.json") for c in CORNERS})
@@ -40,6 +41,7 @@ def figures(work):
         "hold_slack_ns": hold[0],
         "d_clock_latency_ns": latency,
     }
+
     paths = {"setup": setup, "hold": hold}
     electrical = {c: electrical_violations(read(timing / f"electrical_{c}.rpt")) for c in CORNERS}
     return found, {"drc": drc, "antenna": antenna, "electrical": electrical}, paths
@@ -63,6 +65,7 @@ def main(argv):
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
+    # paths and markers behind the figures
     print(f"routing: {route['drc']} DRC markers, {route['antenna']} antenna nets")
     for corner, count in route["electrical"].items():
         print(f"Liberty slew, capacitance and fanout violators at {corner}: {count}")

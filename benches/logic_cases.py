@@ -24,7 +24,7 @@ def compile_tb(workdir, testbench=None):
         sources = [str(testbench or TB)] + rtl_sort.logic_sources()
     except rtl_sort.RtlError as error:
         raise CaseError(str(error)) from None
-    run = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources], capture_output=True, text=True)
+    run = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT), "-o", str(vvp), *sources], capture_output=True, text=True)
     if run.returncode != 0 or not vvp.is_file():
         raise CaseError(f"iverilog failed ({run.returncode}):\n{compiler_messages(run.stdout + run.stderr)}")
     return vvp

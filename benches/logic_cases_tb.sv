@@ -1,19 +1,13 @@
 `timescale 1ns / 1ps
 
 module logic_cases_tb;
-    logic        CLK = 1'b0, RST_N = 1'b1, CAL_START = 1'b0, CNT_WE = 1'b0;
-    logic [3:0]  CAL_N = 4'd14, CNT_ADDR = 4'd0;
-    logic [10:0] N_TARGET = 11'd50, CNT_WDATA = 11'd0;
-    logic [7:0]  CODE = 8'd0;
-    logic        OSC = 1'b0;
-    logic [18:0] D;
-    logic [13:0] DIS, MUXEN;
-    logic        OSCEN, CAL_DONE, CAL_ERR;
-    logic [10:0] CNT_RDATA;
+    localparam int N_TARGET_INITIAL = 50;
+    localparam int COUNT_ENTRIES = 14;
+    localparam int RUN_CYCLES = 60000;
 
-    always #2 CLK = ~CLK;
+    logic OSC = 1'b0;
 
-    bp_top dut (.*);
+`include "benches/bp_ports.svh"
 
     // RING MODEL
     // The ring runs at per[k] ns while OSCEN and MUXEN[k] are high. Its edges fall on odd picoseconds,
@@ -45,7 +39,7 @@ module logic_cases_tb;
     end
 
     function automatic void set_ring(input real base, input int seed);
-        // Cells within +-4 % of base, a fixed pattern turned by seed.
+        // within 4 % of base, pattern turned by seed
         for (int k = 0; k < 14; k++) per[k] = base * (1.0 + 0.006 * (((k * 5 + seed) % 13) - 6));
     endfunction
 
@@ -53,158 +47,50 @@ module logic_cases_tb;
         ideal_count = $rtoi(2.0 * m * per[k] / 4.0 + 0.5);
     endfunction
 
-    // WINDOW MONITOR
-    // Every window must span the M that the bench expects (8 for the probe) and give a count within 2
-    // of 2 * M * per / 4 ns.
-    int  failures = 0;
-    int  m_expect = 0;
-    int  win_bad = 0;
-    int  win_seen = 0;
-    int  nper;
-    int  probes = 0;
+    // WINDOWS
+    // A window must last the expected M (8 for the probe) and count within 2 of 2 * M * per / 4 ns.
+    int  window_errors = 0;
+    int  windows = 0;
     bit  dump = 0;
-    real t_arm;
-
-    always @(posedge CLK) begin
-        if (dut.u_meas.arm && dut.u_meas.st_r == 2'd2 && dut.u_meas.ev_r) nper++;
-        if (dut.u_cal.arm && !dut.u_meas.ar1) nper = 0;
-    end
+    real arm_time;
 
     always @(posedge dut.u_cal.arm) begin
-        t_arm = $realtime;
-        if (dump) $display("arm = %0.3f", t_arm);
+        arm_time = $realtime;
+        if (dump) $display("arm = %0.3f", arm_time);
     end
 
     always @(posedge OSC) if (dump && dut.u_cal.arm) $display("osc_rise = %0.3f", $realtime);
 
-    // A window ends at the edge where bp_cal takes the count.
     always @(posedge CLK) begin
-        if (dut.u_cal.st == dut.u_cal.C_MEAS && dut.u_meas.done && !dut.u_meas.tmo) begin
+        if (window_closes()) begin
             int  want;
             real ideal;
             int  k;
             k = dut.u_cal.mcell;
-            want = dut.u_cal.probe ? 8 : m_expect;
+            want = periods_expected();
             ideal = 2.0 * want * per[k] / 4.0;
-            win_seen++;
+            windows++;
             if (dump) $display("window = %0d %0d", want, dut.u_meas.count);
-            if (nper != want || dut.u_meas.count > ideal + 2.0 || dut.u_meas.count < ideal - 2.0) begin
-                win_bad++;
+            if (periods != want || dut.u_meas.count > ideal + 2.0 || dut.u_meas.count < ideal - 2.0) begin
+                window_errors++;
                 $display("check: cell %0d window over %0d periods (want %0d), count %0d (ideal %0.2f)",
-                         k, nper, want, dut.u_meas.count, ideal);
+                         k, periods, want, dut.u_meas.count, ideal);
             end
-            if (dut.u_cal.probe) begin
-                probes++;
-                m_expect = (8 * N_TARGET) / dut.u_meas.count;
-                if (m_expect < 1) m_expect = 1;
-                if (m_expect > 127) m_expect = 127;
-            end
+            if (dut.u_cal.probe) take_probe();
         end
     end
 
-    // TASKS
-    task automatic fail(input string what);
-        failures++;
-        $display("check: %s", what);
-    endtask
-
-    task automatic do_reset();
-        RST_N = 1'b0;
-        repeat (3) @(posedge CLK);
-        #1 RST_N = 1'b1;
-        repeat (3) @(posedge CLK);
-        #1;
-    endtask
-
-    task automatic port_write(input int addr, input int data);
-        CNT_ADDR  = 4'(addr);
-        CNT_WDATA = 11'(data);
-        CNT_WE    = 1'b1;
-        @(posedge CLK);
-        #1 CNT_WE = 1'b0;
-    endtask
-
-    task automatic port_read(input int addr, output int data);
-        CNT_ADDR = 4'(addr);
-        @(posedge CLK);
-        #1 data = CNT_RDATA;
-    endtask
-
-    // CAL_START is held for three cycles, so exactly one edge is taken, at the third rising CLK edge.
-    // With m_write >= 0 the count port writes M on that same edge. result: 1 CAL_DONE, 2 CAL_ERR,
-    // 0 neither within the limit.
+    // RUNS
     task automatic calibrate(input int n, input int m_write, output int result, output int cycles);
-        CAL_N = 4'(n);
-        CAL_START = 1'b1;
-        cycles = 0;
-        result = 0;
-        repeat (2) begin
-            @(posedge CLK);
-            cycles++;
-        end
-        #1;
-        if (m_write >= 0) begin
-            if (dut.u_cal.start_edge !== 1'b1) fail("the write of M does not meet the start edge");
-            CNT_ADDR  = 4'd14;
-            CNT_WDATA = 11'(m_write);
-            CNT_WE    = 1'b1;
-        end
-        @(posedge CLK);
-        cycles++;
-        #1;
-        CAL_START = 1'b0;
-        CNT_WE    = 1'b0;
-        while (cycles < 60000) begin
-            @(posedge CLK);
-            cycles++;
-            #1;
-            if (CAL_DONE === 1'b1) begin result = 1; break; end
-            if (CAL_ERR === 1'b1)  begin result = 2; break; end
-        end
-        repeat (2) @(posedge CLK);
-        #1;
-        if (OSCEN !== 1'b0 || DIS !== 14'd0 || MUXEN !== 14'd0)
-            fail("DIS, MUXEN or OSCEN not low after a run");
-    endtask
-
-    task automatic read_masks(output logic [7:0][13:0] m);
-        for (int k = 0; k < 8; k++) begin
-            CODE = 8'(k << 5);
-            @(posedge CLK);
-            #1 m[k] = D[13:0];
-        end
-        CODE = 8'd0;
-    endtask
-
-    task automatic expect_masks(input logic [7:0][13:0] want, input string what);
-        logic [7:0][13:0] got;
-        read_masks(got);
-        for (int k = 0; k < 8; k++)
-            if (got[k] !== want[k]) begin
-                fail($sformatf("%s: LUT entry %0d is %04h, want %04h", what, k, got[k], want[k]));
-                break;
-            end
-    endtask
-
-    task automatic print_counts_masks(input string tag);
-        int v;
-        logic [7:0][13:0] m;
-        $write("%s_counts =", tag);
-        for (int k = 0; k < 14; k++) begin
-            port_read(k, v);
-            $write(" %0d", v);
-        end
-        $write("\n");
-        read_masks(m);
-        $write("%s_masks =", tag);
-        for (int k = 0; k < 8; k++) $write(" %04h", m[k]);
-        $write("\n");
+        start_run(n, m_write);
+        cycles = 3;    // counted from the rise of CAL_START
+        wait_result(result, cycles);
     endtask
 
     // CASES
     logic [7:0][13:0] nat;
 
-    // Partial calibration (CAL_N < 14) reuses the M stored with the counts.
+    // partial calibration over the stored M
     task automatic case_partial();
         int result, cycles, v;
         logic [7:0][13:0] kept;
@@ -212,7 +98,7 @@ module logic_cases_tb;
         // no M stored
         calibrate(2, -1, result, cycles);
         if (result != 2) fail("CAL_N = 2 with no M stored did not give CAL_ERR");
-        if (win_seen != 0) fail("a window was measured with no M stored");
+        if (windows != 0) fail("a window was measured with no M stored");
         expect_masks(nat, "after the refused run");
 
         // full run
@@ -244,7 +130,7 @@ module logic_cases_tb;
         calibrate(3, -1, result, cycles);
         if (result != 1) fail("partial run over M = 6 with counts scaled to 6 did not end in CAL_DONE");
 
-        // A full run that dies after its probe must clear M, so a later partial run is refused.
+        // full run that dies after its probe, M cleared
         read_masks(kept);
         N_TARGET = 11'd50;
         per[5] = 0.0;
@@ -259,32 +145,23 @@ module logic_cases_tb;
         calibrate(14, -1, result, cycles);
         if (result != 1) fail("full run after repair did not end in CAL_DONE");
         if (probes != 3) fail($sformatf("%0d probes in 3 full runs and 4 partial ones", probes));
-        $display("windows = %0d", win_seen);
-        $display("partial_m_err = %0d", win_bad + failures);
+        $display("windows = %0d", windows);
+        $display("partial_m_err = %0d", window_errors + failures);
     endtask
 
-    // Count-port writes one a clock, then a partial run; the LUT is compared with the reference.
+    // count-port writes back to back
     task automatic case_b2b();
         int    result, cycles, v, fd, n;
         int    bcount [1:13];
         string path;
 
-        if (!$value$plusargs("counts=%s", path)) begin
-            $display("ERROR no +counts=FILE");
-            $fatal(1);
-        end
+        if (!$value$plusargs("counts=%s", path)) refuse("no +counts=FILE");
         fd = $fopen(path, "r");
-        if (fd == 0) begin
-            $display("ERROR cannot open %s", path);
-            $fatal(1);
-        end
+        if (fd == 0) refuse($sformatf("cannot open %s", path));
         for (int k = 1; k < 14; k++) begin
             n = $fscanf(fd, "%d", v);
             bcount[k] = v;
-            if (n != 1) begin
-                $display("ERROR %s: count of cell %0d missing", path, k);
-                $fatal(1);
-            end
+            if (n != 1) refuse($sformatf("%s: count of cell %0d missing", path, k));
         end
         $fclose(fd);
 
@@ -319,10 +196,10 @@ module logic_cases_tb;
         calibrate(2, -1, result, cycles);
         if (result != 1) fail("b2b C: no CAL_DONE");
         print_counts_masks("b2b_c");
-        $display("b2b_fail = %0d", win_bad + failures);
+        $display("b2b_fail = %0d", window_errors + failures);
     endtask
 
-    // A run repeated after a finished sort must be judged on its own median, as it is from reset.
+    // run after a finished sort, judged on its own median
     task automatic case_resort();
         int result, cycles;
         int low_pair [1:13] = '{850, 850, 850, 850, 850, 700, 700, 850, 850, 850, 850, 850, 850};
@@ -366,10 +243,10 @@ module logic_cases_tb;
         calibrate(1, -1, result, cycles);
         if (result != 2) fail("resort B: cell 1 off the median passed after a clean run");
         expect_masks(kept, "resort B: after the median error");
-        $display("resort_err = %0d", win_bad + failures);
+        $display("resort_err = %0d", window_errors + failures);
     endtask
 
-    // M written through the count port on the edge that takes CAL_START.
+    // M written on the start edge
     task automatic case_m_on_start();
         int result, cycles, v, seen;
 
@@ -387,33 +264,27 @@ module logic_cases_tb;
         do_reset();
         for (int k = 1; k < 14; k++) port_write(k, ideal_count(k, 4));
         m_expect = 4;
-        seen = win_seen;
+        seen = windows;
         calibrate(1, 4, result, cycles);
-        if (result != 1 || win_seen != seen + 1) fail("M = 4 on the start edge over an empty M: not run");
+        if (result != 1 || windows != seen + 1) fail("M = 4 on the start edge over an empty M: not run");
 
         // M = 0 on the start edge over a stored M of 4
-        seen = win_seen;
+        seen = windows;
         calibrate(1, 0, result, cycles);
-        if (result != 2 || win_seen != seen) fail("M = 0 on the start edge: the run was not refused");
+        if (result != 2 || windows != seen) fail("M = 0 on the start edge: the run was not refused");
 
         // a full run takes the probe's M over the written one
         calibrate(14, 9, result, cycles);
         if (result != 1) fail("full run with M written on the start edge: no CAL_DONE");
         port_read(14, v);
         if (v != m_expect) fail($sformatf("full run: stored M %0d, the probe gives %0d", v, m_expect));
-        $display("m_on_start_err = %0d", win_bad + failures);
+        $display("m_on_start_err = %0d", window_errors + failures);
     endtask
 
     // CLOCK GATES
-    // Rising edges of the two gated clocks, and the gates' enables two rising edges after CAL_DONE or
-    // CAL_ERR rose, when the gate case watches them.
-    int  gated_edges = 0;
-    int  lut_edges = 0;
-    bit  watch_gates = 0;
-    int  gate_checks = 0;
-
-    always @(posedge dut.gclk) gated_edges++;
-    always @(posedge dut.lut_clk) lut_edges++;
+    // Both gates must be closed two rising edges after CAL_DONE or CAL_ERR rose.
+    bit watch_gates = 0;
+    int gate_checks = 0;
 
     always @(posedge CAL_DONE or posedge CAL_ERR) begin
         if (watch_gates) begin
@@ -425,30 +296,20 @@ module logic_cases_tb;
         end
     end
 
-    // Conversion for a while with CODE moving: no gated clock edge, and D follows the LUT.
+    // CONVERSION
     task automatic convert_gated(input string what);
-        int cal0, lut0;
         logic [7:0][13:0] m;
+        bit wrong;
         read_masks(m);
-        cal0 = gated_edges;
-        lut0 = lut_edges;
-        for (int c = 0; c < 200; c++) begin
-            CODE = 8'(c * 37 + 5);
-            @(posedge CLK);
-            #1;
-            if (D !== {CODE[4:0], m[CODE[7:5]]}) begin
-                fail($sformatf("%s: D is %05h for CODE %0d", what, D, CODE));
-                break;
-            end
-        end
+        mark_gates();
+        for (int c = 0; c < 200 && !wrong; c++) put_code(c * 37 + 5, m, what, wrong);
         CODE = 8'd0;
-        if (gated_edges != cal0) fail($sformatf("%s: %0d gated clock edges in conversion", what, gated_edges - cal0));
-        if (lut_edges != lut0) fail($sformatf("%s: %0d LUT clock edges in conversion", what, lut_edges - lut0));
+        expect_gates_held(what);
     endtask
 
-    // A lone count-port write while idle, with the gate closed: its current must be in the current
-    // file and nothing stale 14 rising edges after the edge that takes the write, and the gate must
-    // close again.
+    // idle count-port write
+    // The current must be in the current file with nothing stale 14 rising edges after the write is
+    // taken, and the gate must close again.
     task automatic case_idle_write();
         int cells [4]  = '{3, 0, 13, 7};
         int values [4] = '{850, 1, 2047, 52};
@@ -485,7 +346,7 @@ module logic_cases_tb;
         $display("idle_write_err = %0d", failures);
     endtask
 
-    // Both clock gates close two cycles after CAL_DONE, and after CAL_ERR, and stay closed in conversion.
+    // clock gates after CAL_DONE and CAL_ERR
     task automatic case_gate_off();
         int result, cycles;
 
@@ -508,10 +369,10 @@ module logic_cases_tb;
         if (result != 1) fail("full run: no CAL_DONE");
         convert_gated("after a full run");
         if (gate_checks != 3) fail($sformatf("%0d gate checks after 3 runs", gate_checks));
-        $display("gate_off_err = %0d", win_bad + failures);
+        $display("gate_off_err = %0d", window_errors + failures);
     endtask
 
-    // Each error kind gives CAL_ERR (or nothing), keeps the LUT and leaves the outputs low.
+    // error kinds, LUT kept
     task automatic case_errors();
         int result, cycles, v, n;
         logic [7:0][13:0] kept;
@@ -521,9 +382,9 @@ module logic_cases_tb;
         m_expect = 4;
         for (int k = 0; k < 14; k++) port_write(k, 50);
         calibrate(0, -1, result, cycles);
-        if (result != 2 || win_seen != 0) fail("CAL_N = 0 not refused at once");
+        if (result != 2 || windows != 0) fail("CAL_N = 0 not refused at once");
         calibrate(15, -1, result, cycles);
-        if (result != 2 || win_seen != 0) fail("CAL_N = 15 not refused at once");
+        if (result != 2 || windows != 0) fail("CAL_N = 15 not refused at once");
 
         // count off the median
         calibrate(2, -1, result, cycles);
@@ -538,7 +399,7 @@ module logic_cases_tb;
         if (result != 1) fail("a count 20 % off the median was refused");
         port_write(9, 50);
 
-        // overflow: M = 127 over a 50 ns ring is about 3175 half periods
+        // overflow, about 3175 half periods at M = 127 over a 50 ns ring
         port_write(14, 127);
         m_expect = 127;
         per[0] = 50.0;
@@ -586,11 +447,11 @@ module logic_cases_tb;
             fail("the CAL_START pulse inside a run started another");
         port_read(9, v);
         if (v != 50) fail($sformatf("a write during a run was taken (count 9 is %0d)", v));
-        $display("windows = %0d", win_seen);
-        $display("failures = %0d", win_bad + failures);
+        $display("windows = %0d", windows);
+        $display("failures = %0d", window_errors + failures);
     endtask
 
-    // One full run at N_TARGET = 850, each window's edges printed for measure/counts.py.
+    // window edges of a full run for measure/counts.py
     task automatic case_windows();
         int result, cycles;
         N_TARGET = 11'd850;
@@ -599,7 +460,7 @@ module logic_cases_tb;
         $display("clk_period = 4.000");
         calibrate(14, -1, result, cycles);
         if (result != 1) fail("full run at N_TARGET = 850 did not end in CAL_DONE");
-        $display("failures = %0d", win_bad + failures);
+        $display("failures = %0d", window_errors + failures);
     endtask
 
     string name;
@@ -607,10 +468,7 @@ module logic_cases_tb;
     initial begin
         for (int k = 0; k < 8; k++) nat[k] = 14'((1 << (2 * k)) - 1);
         set_ring(24.868, 0);
-        if (!$value$plusargs("case=%s", name)) begin
-            $display("ERROR no +case=NAME");
-            $fatal(1);
-        end
+        if (!$value$plusargs("case=%s", name)) refuse("no +case=NAME");
         #1;
 
         do_reset();
@@ -623,10 +481,7 @@ module logic_cases_tb;
         else if (name == "idle_write") case_idle_write();
         else if (name == "gate_off")   case_gate_off();
         else if (name == "windows")    case_windows();
-        else begin
-            $display("ERROR unknown case %s", name);
-            $fatal(1);
-        end
+        else                           refuse($sformatf("unknown case %s", name));
         $finish;
     end
 endmodule

@@ -1,211 +1,82 @@
 `timescale 1ns / 1ps
 
 module logic_tb;
-    logic        CLK = 1'b0, RST_N = 1'b1, CAL_START = 1'b0, CNT_WE = 1'b0;
-    logic [3:0]  CAL_N = 4'd14, CNT_ADDR = 4'd0;
-    logic [10:0] N_TARGET = 11'd850, CNT_WDATA = 11'd0;
-    logic [7:0]  CODE = 8'd0;
-    logic        OSC;
-    logic [18:0] D;
-    logic [13:0] DIS, MUXEN;
-    logic        OSCEN, CAL_DONE, CAL_ERR;
-    logic [10:0] CNT_RDATA;
-    real         IOUTP, IOUTN;
+    localparam int N_TARGET_INITIAL = 850;
+    localparam int COUNT_ENTRIES = 15;    // the 14 counts and M
+    localparam int RUN_CYCLES = 40000;
 
-    always #2 CLK = ~CLK;
+    logic OSC;
+    real  IOUTP, IOUTN;
 
-    bp_top dut (.*);
+`include "benches/bp_ports.svh"
 
     bp_dac_model model (
         .CLK(CLK), .D(D), .DIS(DIS), .MUXEN(MUXEN), .OSCEN(OSCEN), .OSC(OSC), .IOUTP(IOUTP), .IOUTN(IOUTN)
     );
 
-    int failures = 0;
-
-    task automatic fail(input string what);
-        failures++;
-        $display("check: %s", what);
-    endtask
-
-    // CELLS OF THE MODEL
+    // MODEL CELLS
     function automatic real total_current();
         total_current = 0.0;
         for (int k = 0; k < 19; k++) total_current += model.cell_current[k];
     endfunction
 
-    // The count of a window of m periods on half cell k: two CLK edges every 4 ns of m ring periods.
+    // count of m ring periods on half cell k
     function automatic real ideal_count(input int k, input int m);
         ideal_count = 2.0 * m * 2.0 * model.half_period(model.cell_current[k]) / 4.0;
     endfunction
 
-    // WINDOW MONITOR
-    // Every window must span the M that the bench expects (8 for the probe) and give a count within
-    // 2 of the ring's. While it is counted, the cell is on neither side, every other cell is on
-    // IOUTN (D is 0 in a run), and the ring runs on this cell alone.
-    int  m_expect = 0;
-    int  windows = 0;
-    int  probes = 0;
-    int  nper;
-    int  last_cell = -1;
-    int  wcount [14];
+    // WINDOWS
+    // A window must last the expected M (8 for the probe) and count within 2 of the ideal. The cell
+    // under test is on neither side and every other cell is on IOUTN, because D is 0 in a run.
+    int windows = 0;
+    int last_cell = -1;
+    int window_counts [14];
 
     always @(posedge CLK) begin
-        if (dut.u_meas.arm && dut.u_meas.st_r == 2'd2 && dut.u_meas.ev_r) nper++;
-        if (dut.u_cal.arm && !dut.u_meas.ar1) nper = 0;
-    end
-
-    always @(posedge CLK) begin
-        if (dut.u_cal.st == dut.u_cal.C_MEAS && dut.u_meas.done && !dut.u_meas.tmo) begin
+        if (window_closes()) begin
             int  k, want;
             real ideal;
             k = dut.u_cal.mcell;
-            want = dut.u_cal.probe ? 8 : m_expect;
+            want = periods_expected();
             ideal = ideal_count(k, want);
             windows++;
             last_cell = k;
-            if (nper != want || dut.u_meas.count > ideal + 2.0 || dut.u_meas.count < ideal - 2.0)
+            if (periods != want || dut.u_meas.count > ideal + 2.0 || dut.u_meas.count < ideal - 2.0)
                 fail($sformatf("cell %0d: window over %0d periods (want %0d), count %0d (ideal %0.2f)",
-                               k, nper, want, dut.u_meas.count, ideal));
+                               k, periods, want, dut.u_meas.count, ideal));
             if (MUXEN !== 14'(1 << k) || DIS !== 14'(1 << k) || OSCEN !== 1'b1)
                 fail($sformatf("cell %0d: DIS %04h, MUXEN %04h, OSCEN %b in its window", k, DIS, MUXEN, OSCEN));
             if (IOUTP != 0.0 || IOUTN < (total_current() - model.cell_current[k]) * (1.0 - 1e-9)
                 || IOUTN > (total_current() - model.cell_current[k]) * (1.0 + 1e-9))
                 fail($sformatf("cell %0d: IOUTP %g A, IOUTN %g A in its window", k, IOUTP, IOUTN));
-            if (dut.u_cal.probe) begin
-                probes++;
-                m_expect = (8 * N_TARGET) / dut.u_meas.count;
-                if (m_expect < 1) m_expect = 1;
-                if (m_expect > 127) m_expect = 127;
-            end else begin
-                wcount[k] = dut.u_meas.count;
-            end
+            if (dut.u_cal.probe) take_probe();
+            else window_counts[k] = dut.u_meas.count;
         end
     end
 
-    // CLOCK GATES
-    int gated_edges = 0;
-    int lut_edges = 0;
-
-    always @(posedge dut.gclk) gated_edges++;
-    always @(posedge dut.lut_clk) lut_edges++;
-
-    // TASKS
-    task automatic do_reset();
-        RST_N = 1'b0;
-        repeat (3) @(posedge CLK);
-        #1 RST_N = 1'b1;
-        repeat (3) @(posedge CLK);
-        #1;
-    endtask
-
-    task automatic port_write(input int addr, input int data);
-        CNT_ADDR  = 4'(addr);
-        CNT_WDATA = 11'(data);
-        CNT_WE    = 1'b1;
-        @(posedge CLK);
-        #1 CNT_WE = 1'b0;
-    endtask
-
-    task automatic port_read(input int addr, output int data);
-        CNT_ADDR = 4'(addr);
-        @(posedge CLK);
-        #1 data = CNT_RDATA;
-    endtask
-
-    // CAL_START is held for three cycles, so one edge is taken, at the third rising CLK edge. With
-    // m_write >= 0 the count port writes M on that edge. result: 1 CAL_DONE, 2 CAL_ERR, 0 neither.
-    task automatic start_run(input int n, input int m_write);
-        CAL_N = 4'(n);
-        CAL_START = 1'b1;
-        repeat (2) @(posedge CLK);
-        #1;
-        if (m_write >= 0) begin
-            CNT_ADDR  = 4'd14;
-            CNT_WDATA = 11'(m_write);
-            CNT_WE    = 1'b1;
-        end
-        @(posedge CLK);
-        #1;
-        CAL_START = 1'b0;
-        CNT_WE    = 1'b0;
-    endtask
-
-    task automatic wait_result(output int result);
-        int cycles = 0;
-        result = 0;
-        while (cycles < 40000) begin
-            @(posedge CLK);
-            cycles++;
-            #1;
-            if (CAL_DONE === 1'b1) begin result = 1; break; end
-            if (CAL_ERR === 1'b1)  begin result = 2; break; end
-        end
-        repeat (2) @(posedge CLK);
-        #1;
-        if (OSCEN !== 1'b0 || DIS !== 14'd0 || MUXEN !== 14'd0) fail("DIS, MUXEN or OSCEN not low after a run");
-    endtask
-
+    // RUNS
     task automatic calibrate(input int n, input int m_write, output int result);
+        int cycles = 0;
         start_run(n, m_write);
-        wait_result(result);
+        wait_result(result, cycles);
     endtask
 
-    task automatic read_masks(output logic [7:0][13:0] m);
-        for (int k = 0; k < 8; k++) begin
-            CODE = 8'(k << 5);
-            @(posedge CLK);
-            #1 m[k] = D[13:0];
-        end
-        CODE = 8'd0;
+    task automatic expect_result(input int result, input int want, input string what);
+        string name [3] = '{"neither", "CAL_DONE", "CAL_ERR"};
+        if (result != want) fail($sformatf("%s: %s, want %s", what, name[result], name[want]));
     endtask
 
-    task automatic expect_masks(input logic [7:0][13:0] want, input string what);
-        logic [7:0][13:0] got;
-        read_masks(got);
-        for (int k = 0; k < 8; k++)
-            if (got[k] !== want[k]) begin
-                fail($sformatf("%s: LUT entry %0d is %04h, want %04h", what, k, got[k], want[k]));
-                break;
-            end
-    endtask
-
-    // the 14 counts and M, read back through the port
-    int c [15];
-
-    task automatic read_counts();
-        for (int k = 0; k < 15; k++) port_read(k, c[k]);
-    endtask
-
-    // The counts and LUT entries, for the order to be compared with the reference.
-    task automatic print_counts_masks(input string tag);
-        logic [7:0][13:0] m;
-        read_counts();
-        $write("%s_counts =", tag);
-        for (int k = 0; k < 14; k++) $write(" %0d", c[k]);
-        $write("\n");
-        read_masks(m);
-        $write("%s_masks =", tag);
-        for (int k = 0; k < 8; k++) $write(" %04h", m[k]);
-        $write("\n");
-    endtask
-
-    // Codes through the LUT into the model: D follows the LUT, every cell is on one side, and no
-    // gated clock moves.
+    // CONVERSION
+    // Every cell must be on one side, so IOUTP + IOUTN is the sum of the cell currents.
     task automatic convert(input string what);
         logic [7:0][13:0] m;
-        int  cal0, lut0;
+        bit  wrong;
         real sum;
         read_masks(m);
-        cal0 = gated_edges;
-        lut0 = lut_edges;
+        mark_gates();
         for (int c = 0; c < 64; c++) begin
-            CODE = 8'(c * 37 + 5);
-            @(posedge CLK);
-            #1;
-            if (D !== {CODE[4:0], m[CODE[7:5]]}) begin
-                fail($sformatf("%s: D is %05h for CODE %0d", what, D, CODE));
-                break;
-            end
+            put_code(c * 37 + 5, m, what, wrong);
+            if (wrong) break;
             @(negedge CLK);
             wait (model.events == 0);
             #0.01 sum = IOUTP + IOUTN;
@@ -215,19 +86,13 @@ module logic_tb;
             end
         end
         CODE = 8'd0;
-        if (gated_edges != cal0) fail($sformatf("%s: %0d gated clock edges in conversion", what, gated_edges - cal0));
-        if (lut_edges != lut0) fail($sformatf("%s: %0d LUT clock edges in conversion", what, lut_edges - lut0));
-    endtask
-
-    task automatic expect_result(input int result, input int want, input string what);
-        string name [3] = '{"neither", "CAL_DONE", "CAL_ERR"};
-        if (result != want) fail($sformatf("%s: %s, want %s", what, name[result], name[want]));
+        expect_gates_held(what);
     endtask
 
     // CASES
     logic [7:0][13:0] nat;
 
-    // The full calibration: the probe, M, fourteen windows, the sort and the LUT.
+    // full calibration
     task automatic case_full();
         int result, v;
         calibrate(14, -1, result);
@@ -237,14 +102,14 @@ module logic_tb;
         if (v != m_expect) fail($sformatf("stored M %0d, the probe gives %0d", v, m_expect));
         for (int k = 0; k < 14; k++) begin
             port_read(k, v);
-            if (v != wcount[k]) fail($sformatf("count %0d reads back %0d, its window gave %0d", k, v, wcount[k]));
+            if (v != window_counts[k]) fail($sformatf("count %0d reads back %0d, its window gave %0d", k, v, window_counts[k]));
         end
         $display("full_m = %0d", m_expect);
         print_counts_masks("full");
         convert("after the full run");
     endtask
 
-    // A cell whose ring gives no edge: CAL_ERR in its window, the LUT kept, M cleared.
+    // dead ring, LUT kept and M cleared
     task automatic case_no_edge(input int sel);
         int result, v;
         calibrate(14, -1, result);
@@ -257,20 +122,20 @@ module logic_tb;
         convert("after the dead ring");
     endtask
 
-    // A cell counted past 2047: CAL_ERR when its window ends.
+    // count past 2047
     task automatic case_overflow(input int sel);
         int result, v;
         calibrate(14, -1, result);
         expect_result(result, 2, "count past 2047");
-        if (last_cell != sel || wcount[sel] <= 2047)
+        if (last_cell != sel || window_counts[sel] <= 2047)
             fail($sformatf("the last window was cell %0d with count %0d, want cell %0d past 2047",
-                           last_cell, wcount[sel], sel));
+                           last_cell, window_counts[sel], sel));
         expect_masks(nat, "after the overflow");
         port_read(14, v);
         if (v != 0) fail($sformatf("stored M is %0d after a full run died half way", v));
     endtask
 
-    // A cell 30 % strong: all windows, then CAL_ERR in the median check; the LUT kept.
+    // cell 30 % strong, refused by the median check
     task automatic case_outlier(input int sel);
         int result;
         calibrate(14, -1, result);
@@ -280,7 +145,7 @@ module logic_tb;
         convert("after the outlier");
     endtask
 
-    // CAL_N = 0 and 15 are refused at once, then a full run passes.
+    // CAL_N of 0 and 15
     task automatic case_cal_n();
         int result;
         calibrate(0, -1, result);
@@ -293,7 +158,7 @@ module logic_tb;
         expect_result(result, 1, "full run after refused ones");
     endtask
 
-    // A partial run with no M stored is refused; after a full run it passes.
+    // partial run with no M stored
     task automatic case_no_m();
         int result;
         calibrate(3, -1, result);
@@ -306,15 +171,16 @@ module logic_tb;
         if (windows != 18) fail($sformatf("%0d windows in a full and a partial run", windows));
     endtask
 
-    // CAL_START during a run is ignored; the run ends in CAL_DONE and no other follows.
+    // CAL_START inside a run
     task automatic case_start_in_run();
-        int result;
+        int result, cycles;
         start_run(14, -1);
         repeat (3000) @(posedge CLK);
         #1 CAL_START = 1'b1;
         repeat (3) @(posedge CLK);
         #1 CAL_START = 1'b0;
-        wait_result(result);
+        cycles = 0;
+        wait_result(result, cycles);
         expect_result(result, 1, "run with CAL_START inside it");
         repeat (600) @(posedge CLK);
         #1;
@@ -322,8 +188,7 @@ module logic_tb;
             fail($sformatf("CAL_START in a run started another: %0d probes, %0d windows", probes, windows));
     endtask
 
-    // Reset in the middle of a run: every output low at once, counts, M and LUT back to their reset
-    // values, and a full run after it passes.
+    // reset inside a run
     task automatic case_reset_in_run();
         int result;
         start_run(14, -1);
@@ -337,7 +202,7 @@ module logic_tb;
         repeat (3) @(posedge CLK);
         #1;
         read_counts();
-        for (int k = 0; k < 15; k++) if (c[k] != 0) fail($sformatf("count-port entry %0d is %0d after reset", k, c[k]));
+        for (int k = 0; k < 15; k++) if (counts[k] != 0) fail($sformatf("count-port entry %0d is %0d after reset", k, counts[k]));
         expect_masks(nat, "after reset in a run");
         probes = 0;
         windows = 0;
@@ -347,9 +212,9 @@ module logic_tb;
         print_counts_masks("reset");
     endtask
 
-    // L1: a run repeated after a finished sort is judged on its own median. The other counts are
-    // moved 15 % up, then 13 % down from the measured ones, so that each run passes on its own
-    // median and would fail on the one before.
+    // L1, a run after a finished sort judged on its own median
+    // The counts are moved 15 % up and then 13 % down, so that each run passes on its own median and
+    // would fail on the one before.
     task automatic case_l1();
         int result;
         calibrate(14, -1, result);
@@ -359,23 +224,23 @@ module logic_tb;
         expect_result(result, 1, "the same partial run");
         calibrate(1, -1, result);
         expect_result(result, 1, "the same partial run again");
-        for (int k = 1; k < 14; k++) port_write(k, c[k] * 115 / 100);
+        for (int k = 1; k < 14; k++) port_write(k, counts[k] * 115 / 100);
         calibrate(1, -1, result);
         expect_result(result, 1, "counts 15 % up");
-        for (int k = 1; k < 14; k++) port_write(k, c[k] * 87 / 100);
+        for (int k = 1; k < 14; k++) port_write(k, counts[k] * 87 / 100);
         calibrate(1, -1, result);
         expect_result(result, 1, "counts 13 % down after a run with counts 15 % up");
         print_counts_masks("l1");
     endtask
 
-    // L5: M written on the start edge is the run's M, both for the zero test and for the windows.
+    // L5, M written on the start edge
     task automatic case_l5();
         int result, v, m0;
         calibrate(14, -1, result);
         expect_result(result, 1, "full run");
         read_counts();
-        m0 = c[14];
-        for (int k = 2; k < 14; k++) port_write(k, (c[k] * (m0 + 1) + m0 / 2) / m0);
+        m0 = counts[14];
+        for (int k = 2; k < 14; k++) port_write(k, (counts[k] * (m0 + 1) + m0 / 2) / m0);
         m_expect = m0 + 1;
         calibrate(2, m0 + 1, result);
         expect_result(result, 1, "partial run with M + 1 written on its start edge");
@@ -388,7 +253,7 @@ module logic_tb;
         print_counts_masks("l5");
     endtask
 
-    // C2: a partial run reuses the M stored by the full run before it.
+    // C2, partial run over the stored M
     task automatic case_c2();
         int result, v;
         calibrate(14, -1, result);
@@ -397,38 +262,36 @@ module logic_tb;
         calibrate(3, -1, result);
         expect_result(result, 1, "partial run over the stored M");
         port_read(14, v);
-        if (v != c[14]) fail($sformatf("a partial run changed M from %0d to %0d", c[14], v));
+        if (v != counts[14]) fail($sformatf("a partial run changed M from %0d to %0d", counts[14], v));
         for (int k = 3; k < 14; k++) begin
             port_read(k, v);
-            if (v != c[k]) fail($sformatf("count %0d changed from %0d to %0d in a partial run of 3", k, c[k], v));
+            if (v != counts[k]) fail($sformatf("count %0d changed from %0d to %0d in a partial run of 3", k, counts[k], v));
         end
         print_counts_masks("c2");
     endtask
 
-    // C3: count-port writes on successive clocks, one rewritten inside its own division, then a
-    // partial run; the order is compared with the reference on the counts read back.
+    // C3, count-port writes back to back and inside a division
     task automatic case_c3();
         int result;
         calibrate(14, -1, result);
         expect_result(result, 1, "full run");
         read_counts();
         do_reset();
-        m_expect = c[14];
-        port_write(14, c[14]);
-        for (int k = 13; k >= 1; k--) port_write(k, c[k] + (k % 3) - 1);
+        m_expect = counts[14];
+        port_write(14, counts[14]);
+        for (int k = 13; k >= 1; k--) port_write(k, counts[k] + (k % 3) - 1);
         calibrate(1, -1, result);
         expect_result(result, 1, "partial run right after 14 writes");
         print_counts_masks("c3a");
         port_write(13, 20);
         repeat (5) @(posedge CLK);
-        #1 port_write(13, c[13] + 2);
+        #1 port_write(13, counts[13] + 2);
         calibrate(1, -1, result);
         expect_result(result, 1, "partial run after a write inside a division");
         print_counts_masks("c3b");
     endtask
 
-    // F2: a lone idle write is divided within 14 cycles with the gate closed before it; the gates
-    // are closed two cycles after CAL_DONE and stay closed in conversion.
+    // F2, idle write and clock gates
     task automatic case_f2();
         int result, divided, v, cal0;
         calibrate(14, -1, result);
@@ -461,9 +324,9 @@ module logic_tb;
         print_counts_masks("f2");
     endtask
 
-    // From power-up, through reset and 25 cycles after its release with CODE moving. Every output
-    // bit that is X or Z at any sample is counted once. The first sample comes before any CLK edge,
-    // where only the asynchronous reset can define an output.
+    // RESET VALUES
+    // The first sample is taken before any CLK edge, where only the asynchronous reset can define an
+    // output. An output bit that is X or Z at any sample is counted once.
     logic [60:0] unknown = '0;
 
     task automatic sample_unknown();
@@ -504,18 +367,13 @@ module logic_tb;
 
     initial begin
         for (int k = 0; k < 8; k++) nat[k] = 14'((1 << (2 * k)) - 1);
-        if (!$value$plusargs("case=%s", name)) begin
-            $display("ERROR no +case=NAME");
-            $fatal(1);
-        end
+        if (!$value$plusargs("case=%s", name)) refuse("no +case=NAME");
         if (!$value$plusargs("cell=%d", sel)) sel = -1;
-        if ((name == "no_edge" || name == "overflow" || name == "outlier") && !(sel >= 1 && sel <= 13)) begin
-            $display("ERROR case %s needs +cell=1..13", name);
-            $fatal(1);
-        end
+        if ((name == "no_edge" || name == "overflow" || name == "outlier") && !(sel >= 1 && sel <= 13))
+            refuse($sformatf("case %s needs +cell=1..13", name));
         #1;
 
-        // Every case but reset starts from a reset; reset starts from power-up.
+        // the reset case starts from power-up
         if (name != "reset") do_reset();
 
         if (name == "full")                case_full();
@@ -532,10 +390,7 @@ module logic_tb;
         else if (name == "c3")             case_c3();
         else if (name == "f2")             case_f2();
         else if (name == "reset")          case_reset();
-        else begin
-            $display("ERROR unknown case %s", name);
-            $fatal(1);
-        end
+        else                               refuse($sformatf("unknown case %s", name));
         if (name != "reset") $display("failures = %0d", failures);
         $finish;
     end

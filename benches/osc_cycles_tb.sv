@@ -1,4 +1,3 @@
-// Times the logic's measurement sequence with an oscillator of given periods.
 `timescale 1ns / 1ps
 
 module osc_cycles_tb;

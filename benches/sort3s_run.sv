@@ -1,4 +1,3 @@
-// The logic's divider, sort and LUT on 14 counts from a file, as bp_top uses them.
 `timescale 1ns / 1ps
 
 module sort3s_run;

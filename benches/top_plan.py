@@ -4,21 +4,21 @@ ROOT = Path(__file__).resolve().parent.parent
 PRELOAD = ROOT / "tests" / "cases" / "top_preload.txt"
 
 # CLOCK
-# Rising edges at T_RISE0 + PERIOD * cycle; the drivers latch on the falling edge 2 ns later.
+# Rising edges come at T_RISE0 + PERIOD * cycle, and the drivers latch on the falling edge 2 ns later.
 PERIOD = 4e-9
 T_RISE0 = 2e-9
 T_SET = 0.6e-9                 # inputs for a cycle change this long after the cycle starts
 
 # SEQUENCE
 RESET_CYCLES = 2
-WRITE0 = 5                     # 12 counts and then M through the count port, one a clock
+WRITE0 = 5                     # first count-port write, 12 counts then M, one a cycle
 START_CYCLES = (20, 21, 22)    # CAL_START high
 CAL_N = 2
 N_TARGET = 50
 
-# The logic finishes at cycle 225 in Icarus (tests/cases/top_sequence_tb.sv) with the ring anywhere from
-# 34 to 48 MHz, because the background division of the written counts ends last. The ramp starts 9
-# cycles later, so the logic may move CAL_DONE by 1 cycle before the test's 8-cycle margin fails.
+# Start the ramp 9 cycles after the logic finishes in Icarus (cycle 225 with the ring anywhere from 34 to
+# 48 MHz, set by the background division of the written counts). CAL_DONE can then move by 1 cycle before
+# the 8-cycle margin of tests/cases/top_sequence_tb.sv fails.
 RAMP0 = 234
 RAMP_CODES = list(range(0, 256, 4))
 READ_ADDRS = list(range(15))   # counts 0..13 and M, read back during the ramp
@@ -31,10 +31,7 @@ class PlanError(ValueError):
 
 
 def read_preload(path=PRELOAD):
-    """(counts {cell: count} for cells 2..13 in the order written, M) from the preload file.
-
-    Lines 'cell count' (cells 2..13, each once, in the order they are written) and one 'M value'.
-    '#' starts a comment."""
+    """({cell: count} of cells 2..13 in the order written, M) from lines 'cell count' and 'M value'."""
     path = Path(path)
     if not path.is_file():
         raise PlanError(f"{path}: no such preload file")
@@ -78,20 +75,18 @@ def t_rise(cycle):
 def write_cycles(counts):
     """[(cycle, address, data)] of the count-port writes: the 12 counts, then M."""
     cells, m = counts
-    plan = [(WRITE0 + k, cell, value) for k, (cell, value) in enumerate(cells.items())]
-    plan.append((WRITE0 + len(plan), 14, m))
-    return plan
+    writes = [(WRITE0 + k, cell, value) for k, (cell, value) in enumerate(cells.items())]
+    writes.append((WRITE0 + len(writes), 14, m))
+    return writes
 
 
 def read_cycles():
-    """[(cycle, address)]: the address is sampled at the rising edge of the cycle; CNT_RDATA holds the
-    entry from that edge to the next, and is read in the middle, at t_rise(cycle) + PERIOD / 2."""
-    return [(RAMP0 + k, addr) for k, addr in enumerate(READ_ADDRS)]
+    """[(cycle, address)] of the read-backs, each valid on CNT_RDATA at t_rise(cycle) + PERIOD / 2."""
+    return [(RAMP0 + k, address) for k, address in enumerate(READ_ADDRS)]
 
 
 def ramp_cycles():
-    """[(cycle, code)]: CODE is sampled at the rising edge of the cycle into the D register, the drivers
-    latch it at the falling edge of the same cycle, and it is settled before the next falling edge."""
+    """[(cycle, code)], each latched by the drivers at the falling edge of its cycle."""
     return [(RAMP0 + k, code) for k, code in enumerate(RAMP_CODES)]
 
 
@@ -100,7 +95,6 @@ def last_write_cycle(counts):
 
 
 def check_plan(counts):
-    """The schedule's cycles must not overlap."""
     if last_write_cycle(counts) >= START_CYCLES[0]:
         raise PlanError("the count-port writes run into CAL_START")
     if START_CYCLES[-1] >= RAMP0:

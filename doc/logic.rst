@@ -254,7 +254,9 @@ Verification
 ------------
 
 Two command benches judge the logic in Icarus, each row at one corner because no analog corner bears
-on it.
+on it. Both testbenches take the ports, the count-port tasks, the run start and the window monitor's
+frame from ``benches/bp_ports.svh``. Where a case writes M with CAL_START, the start task
+also checks that the write lands on the edge that takes the start (case l5).
 
 The `logic` bench (``benches/logic.py``, ``benches/logic_tb.sv``) runs ``bp_top`` around the
 real-number model ``model/bp_dac_model.sv``, with the parameters of ``tests/cases/logic_model.txt``

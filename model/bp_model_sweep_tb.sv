@@ -1,4 +1,3 @@
-// Static sweep of the model alone: each D pattern of a file, latched, settled and read.
 `timescale 1ns / 1ps
 
 module bp_model_sweep_tb;

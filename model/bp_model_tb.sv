@@ -1,4 +1,3 @@
-// Mismatch draws on the model with the real logic: sweep, full calibration, sweep, tone.
 `timescale 1ns / 1ps
 
 module bp_model_tb;

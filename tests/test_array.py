@@ -1,5 +1,3 @@
-"""Tests of the array measurement on cell currents with a known answer."""
-
 import math
 
 import pytest

@@ -35,13 +35,15 @@ def records(period_0, period_1, current_0=250e-6, current_1=250e-6, s=0.85, step
         "v(cd_0)": np.full_like(t, 0.50), "v(s_h0)": np.full_like(t, 0.33),
         "v(cd_1)": np.full_like(t, 0.51), "v(s_h1)": np.full_like(t, 0.33),
     }
-    tr = t[t < 0.72e-6]
+
+    t_raised = t[t < 0.72e-6]
     raised_current = current_0 * (1 + step)
     raised = {
-        "scale": tr,
-        "v(osc)": ring(tr, [(SELECT_0[0], 1e-6, period_0 * (1 + step) ** (-s))]),
-        "v(muxen_0)": level(tr, SELECT_0[0]),
-        "v(op0)": np.full_like(tr, VDD - raised_current * count_pair.LOAD), "v(on0)": np.full_like(tr, VDD),
+        "scale": t_raised,
+        "v(osc)": ring(t_raised, [(SELECT_0[0], 1e-6, period_0 * (1 + step) ** (-s))]),
+        "v(muxen_0)": level(t_raised, SELECT_0[0]),
+        "v(op0)": np.full_like(t_raised, VDD - raised_current * count_pair.LOAD),
+        "v(on0)": np.full_like(t_raised, VDD),
     }
     return nominal, raised
 

@@ -1,5 +1,3 @@
-"""Tests of the expected count of bp_meas (measure/counts.py) on synthetic clocks and oscillators."""
-
 import re
 from pathlib import Path
 
@@ -8,36 +6,37 @@ import pytest
 
 from measure import counts
 
-# 250 MHz: rising edges at 2 + 4n ns, falling edges at 4n ns.
+# 250 MHz clock, rising at 2 + 4n ns and falling at 4n ns
 RISE = 2.0 + 4.0 * np.arange(200)
 FALL = 4.0 * np.arange(1, 200)
 
 
 def test_periodic_ring_counts_half_periods():
-    # 40 MHz ring (25 ns), rises at 0.5 + 25k; arm at the rising edge at 10 ns (falling arm 12 ns).
+    # 40 MHz ring rising at 0.5 + 25k ns, armed at 10 ns (falling domain at 12 ns)
     osc = 0.5 + 25.0 * np.arange(30)
-    # T1 = 25.5 (dropped), T2 = 50.5, T6 = 150.5: rising edges 54..150 (25), falling 52..148 (25).
+
+    # T1 = 25.5 is dropped, so (50.5, 150.5] holds rising edges 54..150 and falling edges 52..148, 25 each
     assert counts.domain_count(RISE, osc, 10.0, 4) == 25
     assert counts.domain_count(FALL, osc, 12.0, 4) == 25
-    # In half reference periods: 2 * 250 MHz * 4 / 40 MHz = 50, not 25 (a factor of 2) nor 100.
+    # 2 * 250 MHz * 4 / 40 MHz = 50 half reference periods, not 25 or 100
     assert counts.expected_count(RISE, FALL, osc, 10.0, 4) == 50
 
 
 def test_dropped_period_is_left_out():
-    # Unequal periods: 25, 30, 20, 30, 20, 20 ns. With the drop the window is (50.5, 150.5], 100 ns;
-    # without it it would be (25.5, 130.5], 105 ns, and the count 53.
+    # Periods of 25, 30, 20, 30, 20 and 20 ns. Dropping T1 gives the 100 ns window (50.5, 150.5], where
+    # keeping it would give the 105 ns window (25.5, 130.5] and a count of 53.
     osc = np.array([25.5, 50.5, 80.5, 100.5, 130.5, 150.5, 170.5, 190.5])
     assert counts.domain_window(RISE, osc, 10.0, 4) == (50.5, 150.5)
     assert counts.expected_count(RISE, FALL, osc, 10.0, 4) == 50
 
 
 def test_each_domain_counts_its_own_edges():
-    # Window (51, 53]: holds the falling edge at 52 and no rising edge. Swapping the domains swaps
-    # the counts.
+    # window (51, 53] with the falling edge at 52 only
     osc = np.array([20.0, 51.0, 53.0, 80.0])
     assert counts.domain_count(RISE, osc, 10.0, 1) == 0
     assert counts.domain_count(FALL, osc, 12.0, 1) == 1
-    # Window (49, 51]: the rising edge at 50, no falling edge.
+
+    # window (49, 51] with the rising edge at 50 only
     osc = np.array([20.0, 49.0, 51.0, 80.0])
     assert counts.domain_count(RISE, osc, 10.0, 1) == 1
     assert counts.domain_count(FALL, osc, 12.0, 1) == 0
@@ -52,7 +51,8 @@ def test_rise_before_the_arm_is_not_t1():
     osc = 0.5 + 25.0 * np.arange(30)          # a rise at 0.5 comes before the arm at 10
     shifted = counts.domain_window(RISE, osc, 10.0, 4)
     assert shifted[0] == 50.5
-    # A rise exactly on the arm edge is not after it either.
+
+    # rise on the arm edge itself
     osc = np.array([10.0, 30.0, 55.0, 80.0, 105.0])
     assert counts.domain_window(RISE, osc, 10.0, 1) == (55.0, 80.0)
 
@@ -63,7 +63,7 @@ def test_falling_arm_is_the_next_falling_edge():
 
 
 def test_arm_edge_is_wait_edges_after_the_launch():
-    # DIS, MUXEN, OSCEN launched by the rising edge at 6 ns (seen at 6.3 ns after the buffers).
+    # DIS, MUXEN and OSCEN launched at 6 ns, seen at 6.3 ns past the buffers
     assert counts.arm_edge(RISE, 6.3) == 6.0 + counts.WAIT * 4.0
     assert counts.arm_edge(RISE, 6.3, wait=32) == 6.0 + 32 * 4.0
     assert counts.arm_edge(RISE, 6.3, wait=2) == 14.0
@@ -113,7 +113,7 @@ def test_edges_from_sampled_waves():
     assert counts.expected_count(rise, fall, osc_rises, rise[2], 4) == 50
 
 
-def test_wait_is_the_logic_own():
+def test_wait_matches_bp_cal():
     text = (Path(__file__).resolve().parent.parent / "rtl" / "bp_cal.sv").read_text()
     found = re.search(r"parameter\s+int\s+WAIT\s*=\s*(\d+)", text)
     assert found, "bp_cal.sv declares no WAIT parameter"

@@ -1,5 +1,3 @@
-"""Tests of the flow bench's figures on a run folder laid out as flow/run.sh leaves it."""
-
 import json
 import sys
 from pathlib import Path

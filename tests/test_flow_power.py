@@ -1,5 +1,3 @@
-"""Tests of the supply bench's post: the deck's core current and the flow's power table."""
-
 import pytest
 
 from measure import flow_power
@@ -40,7 +38,7 @@ def test_parts_in_either_order():
     "",
     TABLE.replace("part instances", "part cells"),
     HEADER + "free 900 36 5.0e-4 1.0e-4 1.0e-5 6.1e-4\n",                        # no gated part
-    TABLE + "free 1 1 0 0 0 0\n",                                               # twice
+    TABLE + "free 1 1 0 0 0 0\n",                                               # a part twice
     TABLE.replace("5.0e-4", "five"),
     TABLE.replace("6.1e-4", "9.9e-4"),                                          # does not add up
     TABLE.replace("9000 1650", "9000 0"),                                       # no gated register

@@ -1,5 +1,3 @@
-"""Tests of the readers of the flow's routing and timing reports."""
-
 import json
 
 import pytest

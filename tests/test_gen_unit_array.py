@@ -1,5 +1,3 @@
-"""Tests of the unit array's generator: placement, strap model and netlist."""
-
 import importlib.util
 import os
 import re
@@ -41,7 +39,7 @@ def test_each_cells_mean_drop_is_within_the_rule(grid):
 
 
 def test_the_rule_is_not_met_by_chance(grid):
-    # The drops span far more than the rule, so a placement that ignores them would fail it.
+    # The drops span more than ten times the rule, and a placement that ignores them breaks it.
     drops = gen.drop_map()
     units = [drops[p] for p, owner in grid.items() if owner != gen.DUMMY]
     assert max(units) - min(units) > 10 * gen.DROP_RULE
@@ -54,7 +52,7 @@ def test_the_rule_is_not_met_by_chance(grid):
 
 
 def test_strap_fed_from_both_ends_has_its_known_trough():
-    # Eight equal sinks on a uniform line fed at both ends: the middle node sits I*R*n^2/8 above the feed.
+    # Seven equal sinks on n = 8 equal segments fed at both ends put the middle node I*R*n^2/8 above the feed.
     ohms, amperes, n = 0.5, 1e-3, 8
     resistors = [(("x", i), ("x", i + 1), ohms) for i in range(n)]
     resistors += [(("x", 0), ("port",), 1e-9), (("x", n), ("port",), 1e-9)]

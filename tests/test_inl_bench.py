@@ -1,77 +1,75 @@
-"""Tests of the inl bench's own pieces (measure/inl_bench.py): patterns, schedule, parsing."""
-
 import numpy as np
 import pytest
 
-from measure import inl_bench as b
+from measure import inl_bench
 
 
 def test_code_pattern_natural_and_sorted():
-    natural = b.positions(b.NATURAL)
+    natural = inl_bench.positions(inl_bench.NATURAL)
     # code 0b011_00101: three MSB pairs on (cells 0..5), binary 1 and 4 on
-    assert b.code_pattern(0b01100101, natural) == [1] * 6 + [0] * 8 + [1, 0, 1, 0, 0]
+    assert inl_bench.code_pattern(0b01100101, natural) == [1] * 6 + [0] * 8 + [1, 0, 1, 0, 0]
     order = [(3, 10), (0, 13), (1, 2), (4, 5), (6, 7), (8, 9), (11, 12)]
-    d = b.code_pattern(0b00111111, b.positions(order))
+    d = inl_bench.code_pattern(0b00111111, inl_bench.positions(order))
     assert [k for k in range(14) if d[k]] == [3, 10]
     assert d[14:] == [1, 1, 1, 1, 1]
 
 
 def test_positions_rejects_an_incomplete_order():
-    with pytest.raises(b.BenchError):
-        b.positions([(0, 1), (2, 3), (4, 5), (6, 7), (8, 9), (10, 11), (12, 12)])
+    with pytest.raises(inl_bench.BenchError):
+        inl_bench.positions([(0, 1), (2, 3), (4, 5), (6, 7), (8, 9), (10, 11), (12, 12)])
 
 
 def test_schedule_and_pwl_agree():
     holds = [60e-9, 60e-9, 10e-9, 10e-9]
-    t_end = b.ends(holds)
+    t_end = inl_bench.ends(holds)
     assert np.allclose(t_end, [80e-9, 140e-9, 150e-9, 160e-9])
-    text = b.pwl([0, 1, 1, 0], 1.2, t_end)
+    text = inl_bench.pwl([0, 1, 1, 0], 1.2, t_end)
     times = [float(w) for w in text.split()[0::2]]
-    # rises at the end of pattern 0, falls at the end of pattern 2, never the other way round
-    assert times == pytest.approx([0, 80e-9, 80e-9 + b.EDGE, 150e-9, 150e-9 + b.EDGE])
+    # rise after pattern 0, fall after pattern 2
+    assert times == pytest.approx([0, 80e-9, 80e-9 + inl_bench.EDGE, 150e-9, 150e-9 + inl_bench.EDGE])
     assert text.split()[1::2] == ["0", "0", "1.2", "1.2", "0"]
 
 
 def test_ring_periods_reads_each_point_once():
     log = "tper0 = 4.0e-07 targ= 5e-07 trig= 1e-07\ntper1 = 3.2e-07 targ= 4e-07 trig= 1e-07\n" \
           "tper1 = 3.2e-07\ntper2 = 1.6e-07 targ= 3e-07 trig= 1e-07\n"
-    assert np.allclose(b.ring_periods(log, 3), [2.5e-08, 2.0e-08, 1.0e-08])
-    with pytest.raises(b.BenchError):
-        b.ring_periods(log.replace("tper2", "tperx"), 3)
+    assert np.allclose(inl_bench.ring_periods(log, 3), [2.5e-08, 2.0e-08, 1.0e-08])
+    with pytest.raises(inl_bench.BenchError):
+        inl_bench.ring_periods(log.replace("tper2", "tperx"), 3)
 
 
 def test_sample_fails_on_a_short_or_missing_file(tmp_path):
     with pytest.raises(Exception):
-        b.sample(tmp_path / "none.txt", [10e-9], 1.2)
-    f = tmp_path / "w.txt"
-    f.write_text("time v(ioutp) v(ioutn)\n0 1.2 1.0\n2e-8 1.1 1.1\n")
+        inl_bench.sample(tmp_path / "none.txt", [10e-9], 1.2)
+    path = tmp_path / "w.txt"
+    path.write_text("time v(ioutp) v(ioutn)\n0 1.2 1.0\n2e-8 1.1 1.1\n")
     with pytest.raises(Exception):
-        b.sample(f, [10e-9] * 5, 1.2)        # asks for a time past the record
+        inl_bench.sample(path, [10e-9] * 5, 1.2)     # asks for a time past the record
 
 
 def test_sample_reads_each_pattern_not_the_next(tmp_path):
     """Each level holds from its pattern's start (after a 100 ps edge) to the next pattern's start."""
     holds = [30e-9, 6e-9, 6e-9, 6e-9, 6e-9]
     levels = np.array([100e-6, 350e-6, 115e-6, 2e-3, 40e-6])
-    t_end = b.ends(holds)
+    t_end = inl_bench.ends(holds)
     rows = [" time v(ioutp) v(ioutn)", f" 0 {1.2 - 50 * levels[0]:.9e} {1.2 - 50 * (4e-3 - levels[0]):.9e}"]
     for k in range(1, len(levels)):
-        for when, level in ((t_end[k - 1], levels[k - 1]), (t_end[k - 1] + b.EDGE, levels[k])):
+        for when, level in ((t_end[k - 1], levels[k - 1]), (t_end[k - 1] + inl_bench.EDGE, levels[k])):
             rows.append(f" {when:.9e} {1.2 - 50 * level:.9e} {1.2 - 50 * (4e-3 - level):.9e}")
     rows.append(f" {t_end[-1]:.9e} {1.2 - 50 * levels[-1]:.9e} {1.2 - 50 * (4e-3 - levels[-1]):.9e}")
     path = tmp_path / "core.txt"
     path.write_text("\n".join(rows) + "\n")
-    ip, i_n = b.sample(path, holds, 1.2)
+    ip, i_n = inl_bench.sample(path, holds, 1.2)
     assert ip == pytest.approx(levels, rel=1e-6)
     assert i_n == pytest.approx(4e-3 - levels, rel=1e-6)
 
 
 def sweep_currents(seed=3):
-    """IOUTP and IOUTN currents of a first sweep: 14 half cells, all off (with leakage), 256 codes."""
+    """IOUTP and IOUTN currents of a first sweep (14 half cells, all off with leakage, 256 codes)."""
     rng = np.random.default_rng(seed)
     unit = 15.625e-6
-    half = 16 * unit * (1 + 0.01 * rng.standard_normal(b.HALF))
-    binary = unit * np.array([1, 2, 4, 8, 16]) * (1 + 0.01 * rng.standard_normal(b.BINARY))
+    half = 16 * unit * (1 + 0.01 * rng.standard_normal(inl_bench.HALF))
+    binary = unit * np.array([1, 2, 4, 8, 16]) * (1 + 0.01 * rng.standard_normal(inl_bench.BINARY))
     leak = 0.3e-6
     total = half.sum() + binary.sum() + leak
     singles_p = np.concatenate([half + leak, [leak]])
@@ -83,7 +81,7 @@ def sweep_currents(seed=3):
 
 def test_first_sweep_takes_the_all_off_pattern_as_reference():
     ip, i_n, half, natural = sweep_currents()
-    cells, natural_ip, diff = b.first_sweep(ip, i_n)
+    cells, natural_ip, diff = inl_bench.first_sweep(ip, i_n)
     assert cells == pytest.approx(half, rel=1e-9)
     assert natural_ip == pytest.approx(natural, rel=1e-12)
     assert diff == pytest.approx(2 * natural - (ip[0] + i_n[0]), rel=1e-9)
@@ -91,31 +89,31 @@ def test_first_sweep_takes_the_all_off_pattern_as_reference():
 
 def test_first_sweep_of_the_wrong_length_fails():
     ip, i_n, _, _ = sweep_currents()
-    with pytest.raises(b.BenchError):
-        b.first_sweep(ip[1:], i_n[1:])
+    with pytest.raises(inl_bench.BenchError):
+        inl_bench.first_sweep(ip[1:], i_n[1:])
 
 
 def test_second_sweep_needs_the_shared_codes_to_match():
     ip, i_n, _, _ = sweep_currents()
-    _, natural_ip, diff = b.first_sweep(ip, i_n)
+    _, natural_ip, diff = inl_bench.first_sweep(ip, i_n)
     second_p = natural_ip.copy()
     second_n = (ip[0] + i_n[0]) - second_p
-    assert b.second_sweep(second_p, second_n, diff) == pytest.approx(diff, rel=1e-12)
-    # another mismatch draw moves code 17 by 0.05 LSB: refused
+    assert inl_bench.second_sweep(second_p, second_n, diff) == pytest.approx(diff, rel=1e-12)
+    # code 17 moved by 0.05 LSB, as another mismatch draw would
     moved = second_p.copy()
     moved[17] += 0.025 * 15.625e-6
-    with pytest.raises(b.BenchError):
-        b.second_sweep(moved, (ip[0] + i_n[0]) - moved, diff)
-    # codes from 32 on differ freely: they are in another order
+    with pytest.raises(inl_bench.BenchError):
+        inl_bench.second_sweep(moved, (ip[0] + i_n[0]) - moved, diff)
+    # codes from 32 on are in another order and may differ
     moved = second_p.copy()
     moved[40] += 2 * 15.625e-6
-    b.second_sweep(moved, (ip[0] + i_n[0]) - moved, diff)
+    inl_bench.second_sweep(moved, (ip[0] + i_n[0]) - moved, diff)
 
 
 def test_window_phases_follow_the_seed():
-    first = b.window_phases(1)
-    assert len(first) == b.HALF + 1
+    first = inl_bench.window_phases(1)
+    assert len(first) == inl_bench.HALF + 1
     assert np.all((first >= 0) & (first < 1))
-    assert np.array_equal(first, b.window_phases(1))
-    assert not np.allclose(first, b.window_phases(2))
+    assert np.array_equal(first, inl_bench.window_phases(1))
+    assert not np.allclose(first, inl_bench.window_phases(2))
     assert np.std(first) > 0.1

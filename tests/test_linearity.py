@@ -1,5 +1,3 @@
-"""Tests of end-point INL and DNL."""
-
 import numpy as np
 import pytest
 

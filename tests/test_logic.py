@@ -14,7 +14,7 @@ import logic_cases  # noqa: E402
 from logic_cases import CaseError  # noqa: E402
 
 HAND = [800, 900, 1000, 1100, 1200, 1300, 1400, 1500, 1600, 1700, 1800, 1900, 2000, 2047]
-FINISH = "benches/logic_tb.sv:540: $finish called at 26064010 (1ps)\n"
+FINISH = "benches/logic_tb.sv:395: $finish called at 26064010 (1ps)\n"
 
 
 def hexes(pairs):

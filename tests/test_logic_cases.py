@@ -13,7 +13,7 @@ from logic_cases import CaseError  # noqa: E402
 
 HAND = [800, 900, 1000, 1100, 1200, 1300, 1400, 1500, 1600, 1700, 1800, 1900, 2000, 2047]
 HAND_MASKS = "0000 0804 0a14 2a15 2ad5 2edd 2ffd 3fff".split()   # order (11,2) (9,4) (13,0) (7,6) (10,3) (8,5) (12,1)
-FINISH = "benches/logic_cases_tb.sv:552: $finish called at 215000 (1ps)\n"
+FINISH = "benches/logic_cases_tb.sv:485: $finish called at 215000 (1ps)\n"
 
 
 def hexes(pairs):

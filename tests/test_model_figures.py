@@ -1,69 +1,70 @@
 import numpy as np
 import pytest
 
-from measure import model_figures as f
+from measure import model_figures
 
 N = 4096
+BIN = model_figures.TONE_BIN
 
 
 def tone(spurs=()):
     n = np.arange(N)
-    y = np.sin(2 * np.pi * f.TONE_BIN * n / N)
+    y = np.sin(2 * np.pi * BIN * n / N)
     for k, dbc in spurs:
         y = y + 10 ** (dbc / 20) * np.sin(2 * np.pi * k * n / N + 0.3)
     return 1e-3 * y + 2e-3
 
 
 def test_sfdr_known_answer():
-    assert f.sfdr_dbc(tone([(3 * f.TONE_BIN, -60.0)])) == pytest.approx(60.0, abs=1e-6)
-    # the largest spur counts, whichever comes first in frequency
-    assert f.sfdr_dbc(tone([(2 * f.TONE_BIN, -66.0), (3 * f.TONE_BIN, -54.0)])) == pytest.approx(54.0, abs=1e-6)
-    assert f.sfdr_dbc(tone([(2 * f.TONE_BIN, -54.0), (3 * f.TONE_BIN, -66.0)])) == pytest.approx(54.0, abs=1e-6)
-    # a spur that folds past Nyquist is found at its alias
-    assert f.sfdr_dbc(tone([(N - 5 * f.TONE_BIN, -48.0)])) == pytest.approx(48.0, abs=1e-6)
+    assert model_figures.sfdr_dbc(tone([(3 * BIN, -60.0)])) == pytest.approx(60.0, abs=1e-6)
+    # largest spur, in either order
+    assert model_figures.sfdr_dbc(tone([(2 * BIN, -66.0), (3 * BIN, -54.0)])) == pytest.approx(54.0, abs=1e-6)
+    assert model_figures.sfdr_dbc(tone([(2 * BIN, -54.0), (3 * BIN, -66.0)])) == pytest.approx(54.0, abs=1e-6)
+    # spur folded past Nyquist
+    assert model_figures.sfdr_dbc(tone([(N - 5 * BIN, -48.0)])) == pytest.approx(48.0, abs=1e-6)
 
 
 def test_sfdr_of_an_ideal_8_bit_tone_is_its_quantisation():
-    codes = f.tone_codes()
+    codes = model_figures.tone_codes()
     assert codes.min() == 0 and codes.max() == 255
-    assert 60 < f.sfdr_dbc(codes.astype(float)) < 75
+    assert 60 < model_figures.sfdr_dbc(codes.astype(float)) < 75
 
 
 def test_sfdr_fails_on_garbled_records():
     y = tone()
-    with pytest.raises(f.DrawError):
-        f.sfdr_dbc(np.where(np.arange(N) == 7, np.nan, y))
-    with pytest.raises(f.DrawError):
-        f.sfdr_dbc(y, tone_bin=3000)
-    with pytest.raises(f.DrawError):
-        f.sfdr_dbc(tone([(100, 6.0)]))           # the carrier is not the largest line
-    with pytest.raises(f.DrawError):
-        f.tone_codes(4096, 410)
+    with pytest.raises(model_figures.DrawError):
+        model_figures.sfdr_dbc(np.where(np.arange(N) == 7, np.nan, y))
+    with pytest.raises(model_figures.DrawError):
+        model_figures.sfdr_dbc(y, tone_bin=3000)
+    with pytest.raises(model_figures.DrawError):
+        model_figures.sfdr_dbc(tone([(100, 6.0)]))       # the carrier is not the largest line
+    with pytest.raises(model_figures.DrawError):
+        model_figures.tone_codes(4096, 410)
 
 
 def test_worst_sfdr_picks_the_lowest_in_either_order():
-    a, b = tone([(3 * f.TONE_BIN, -60.0)]), tone([(3 * f.TONE_BIN, -50.0)])
-    assert f.worst_sfdr([a, b])[0] == pytest.approx(50.0, abs=1e-6)
-    assert f.worst_sfdr([b, a])[0] == pytest.approx(50.0, abs=1e-6)
-    assert f.worst_sfdr([a, b, a])[1] == pytest.approx(60.0, abs=1e-6)
+    a, b = tone([(3 * BIN, -60.0)]), tone([(3 * BIN, -50.0)])
+    assert model_figures.worst_sfdr([a, b])[0] == pytest.approx(50.0, abs=1e-6)
+    assert model_figures.worst_sfdr([b, a])[0] == pytest.approx(50.0, abs=1e-6)
+    assert model_figures.worst_sfdr([a, b, a])[1] == pytest.approx(60.0, abs=1e-6)
 
 
 def bowed(height):
-    """A 256-code sweep whose end-point INL peaks at height LSB, falling with the code as the
-    differential output does."""
+    """A falling 256-code sweep, as the differential output gives, with its end-point INL peak at height LSB."""
     k = np.arange(256)
     return -(k + height * np.sin(np.pi * k / 255)) * 31.25
 
 
 def test_inl_ratio_known_answer():
-    ratio, before, after = f.inl_ratio([bowed(1.0), bowed(2.0), bowed(3.0)], [bowed(0.5), bowed(0.5), bowed(1.0)])
+    before_draws, after_draws = [bowed(1.0), bowed(2.0), bowed(3.0)], [bowed(0.5), bowed(0.5), bowed(1.0)]
+    ratio, before, after = model_figures.inl_ratio(before_draws, after_draws)
     assert before == pytest.approx(2.0, rel=1e-4)      # the bow peaks between codes 127 and 128
     assert after == pytest.approx(0.5, rel=1e-4)
     assert ratio == pytest.approx(0.25, rel=1e-6)
-    with pytest.raises(f.DrawError):
-        f.inl_ratio([bowed(1.0)], [])
-    with pytest.raises(f.DrawError):
-        f.inl_ratio([bowed(0.0)], [bowed(0.0)])
+    with pytest.raises(model_figures.DrawError):
+        model_figures.inl_ratio([bowed(1.0)], [])
+    with pytest.raises(model_figures.DrawError):
+        model_figures.inl_ratio([bowed(0.0)], [bowed(0.0)])
 
 
 def draws_text(draws=2, tones=1):
@@ -80,11 +81,12 @@ def draws_text(draws=2, tones=1):
 
 
 def test_parse_reads_every_draw():
-    result = f.parse(draws_text(), 2, 1)
+    result = model_figures.parse(draws_text(), 2, 1)
     assert result[0]["cal"] == "done" and result[1]["cycles"] == 6400
     assert len(result[0]["tone"]) == N and "tone" not in result[1]
     assert list(result[1]["counts"][-2:]) == [850, 68]
-    assert f.inl_ratio([d["before"] for d in result], [d["after"] for d in result])[0] == pytest.approx(0.5, rel=1e-5)
+    ratio = model_figures.inl_ratio([draw["before"] for draw in result], [draw["after"] for draw in result])[0]
+    assert ratio == pytest.approx(0.5, rel=1e-5)
 
 
 @pytest.mark.parametrize("edit", [
@@ -98,14 +100,14 @@ def test_parse_reads_every_draw():
     lambda t: "ERROR bp_dac_model: something\n" + t,
 ])
 def test_parse_fails_on_garbled_output(edit):
-    with pytest.raises(f.DrawError):
-        f.parse(edit(draws_text()), 2, 1)
+    with pytest.raises(model_figures.DrawError):
+        model_figures.parse(edit(draws_text()), 2, 1)
 
 
 def test_parse_fails_on_a_short_sweep_or_a_tone_not_asked_for():
     lines = draws_text().splitlines()
     lines[3] = " ".join(lines[3].split()[:-1])
-    with pytest.raises(f.DrawError):
-        f.parse("\n".join(lines) + "\n", 2, 1)
-    with pytest.raises(f.DrawError):
-        f.parse(draws_text(2, 2), 2, 1)
+    with pytest.raises(model_figures.DrawError):
+        model_figures.parse("\n".join(lines) + "\n", 2, 1)
+    with pytest.raises(model_figures.DrawError):
+        model_figures.parse(draws_text(2, 2), 2, 1)

@@ -1,24 +1,24 @@
 import numpy as np
 import pytest
 
-from measure import inl_bench, model_sweep as s
+from measure import inl_bench, model_sweep
 
 CELLS = np.array([250 + k for k in range(14)] + [15, 31, 62, 124, 249]) * 1e-6
 
 
 def test_mask_puts_d0_in_the_lowest_bit():
-    assert s.mask([1] + [0] * 18) == 1
-    assert s.mask([0] * 18 + [1]) == 1 << 18
-    with pytest.raises(s.SweepRunError):
-        s.mask([1] * 18)
-    with pytest.raises(s.SweepRunError):
-        s.mask([2] + [0] * 18)
+    assert model_sweep.mask([1] + [0] * 18) == 1
+    assert model_sweep.mask([0] * 18 + [1]) == 1 << 18
+    with pytest.raises(model_sweep.SweepRunError):
+        model_sweep.mask([1] * 18)
+    with pytest.raises(model_sweep.SweepRunError):
+        model_sweep.mask([2] + [0] * 18)
 
 
 def test_run_gives_the_cells_differential_sum(tmp_path):
     natural = inl_bench.positions(inl_bench.NATURAL)
     patterns = [inl_bench.code_pattern(c, natural) for c in (0, 1, 16, 31, 32, 255)]
-    got = s.run(tmp_path, CELLS, (25e-9, 250e-6, 0.9), patterns)
+    got = model_sweep.run(tmp_path, CELLS, (25e-9, 250e-6, 0.9), patterns)
     total = CELLS.sum()
     on = [np.dot(p, CELLS) for p in patterns]
     assert got == pytest.approx([2 * x - total for x in on], rel=1e-7, abs=1e-12)
@@ -28,24 +28,24 @@ def test_run_gives_the_cells_differential_sum(tmp_path):
 
 
 def test_parse_fails_on_a_count_that_differs_or_a_garbled_line():
-    assert s.parse("sweep 1.0 -2.5\npatterns = 2\n", 2) == pytest.approx([1e-6, -2.5e-6])
+    assert model_sweep.parse("sweep 1.0 -2.5\npatterns = 2\n", 2) == pytest.approx([1e-6, -2.5e-6])
     for text in ("sweep 1.0 -2.5\npatterns = 3\n", "sweep 1.0\npatterns = 2\n", "sweep 1.0 x\npatterns = 2\n",
                  "patterns = 2\n", "sweep 1.0 -2.5\npatterns = 2\nERROR bp_dac_model: no\n"):
-        with pytest.raises(s.SweepRunError):
-            s.parse(text, 2)
+        with pytest.raises(model_sweep.SweepRunError):
+            model_sweep.parse(text, 2)
 
 
 def test_inl_gap_takes_the_worse_sweep_in_either_order():
     k = np.arange(256)
     line = -31.25e-6 * k
     bow = -31.25e-6 * np.sin(np.pi * k / 255)          # 1 LSB at mid-scale, end points fixed
-    assert s.inl_gap([line], [line + 0.2 * bow]) == pytest.approx(0.2, rel=1e-3)
-    assert s.inl_gap([line, line], [line + 0.1 * bow, line + 0.4 * bow]) == pytest.approx(0.4, rel=1e-3)
-    assert s.inl_gap([line, line], [line + 0.4 * bow, line + 0.1 * bow]) == pytest.approx(0.4, rel=1e-3)
-    # the same curve scaled is no gap: INL is taken on each sweep's own end points
-    assert s.inl_gap([2 * (line + 0.2 * bow)], [line + 0.2 * bow]) == pytest.approx(0, abs=1e-9)
-    with pytest.raises(s.SweepRunError):
-        s.inl_gap([line], [])
+    assert model_sweep.inl_gap([line], [line + 0.2 * bow]) == pytest.approx(0.2, rel=1e-3)
+    assert model_sweep.inl_gap([line, line], [line + 0.1 * bow, line + 0.4 * bow]) == pytest.approx(0.4, rel=1e-3)
+    assert model_sweep.inl_gap([line, line], [line + 0.4 * bow, line + 0.1 * bow]) == pytest.approx(0.4, rel=1e-3)
+    # a scaled copy is no gap, because INL takes each sweep's own end points
+    assert model_sweep.inl_gap([2 * (line + 0.2 * bow)], [line + 0.2 * bow]) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(model_sweep.SweepRunError):
+        model_sweep.inl_gap([line], [])
 
 
 def test_differential_cells_halve_each_step_and_ignore_a_common_shift():
@@ -56,9 +56,9 @@ def test_differential_cells_halve_each_step_and_ignore_a_common_shift():
     on = np.array([np.dot(p, CELLS) for p in singles + codes])
     common = 1e-6 * np.sin(np.arange(len(on)))            # a transient both sides carry
     ip, i_n = on + common, total - on + common
-    assert s.differential_cells(ip, i_n) == pytest.approx(CELLS, rel=1e-9)
+    assert model_sweep.differential_cells(ip, i_n) == pytest.approx(CELLS, rel=1e-9)
     # swapped sides give no positive cell
-    with pytest.raises(s.SweepRunError):
-        s.differential_cells(i_n, ip)
-    with pytest.raises(s.SweepRunError):
-        s.differential_cells(ip[:-1], i_n[:-1])
+    with pytest.raises(model_sweep.SweepRunError):
+        model_sweep.differential_cells(i_n, ip)
+    with pytest.raises(model_sweep.SweepRunError):
+        model_sweep.differential_cells(ip[:-1], i_n[:-1])

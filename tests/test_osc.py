@@ -9,7 +9,7 @@ WAIT = 128e-9
 
 
 def record(period, iref_pin=0.445, stop=1e-6, settle=None, raised=False):
-    """A square OSC of the given period from SELECT on, levels as the deck writes them."""
+    """OSC of the given period from SELECT on, with the levels the deck writes."""
     t = np.arange(0, stop, 0.05e-9)
     phase = np.zeros_like(t)
     running = t > SELECT
@@ -71,11 +71,9 @@ def test_twice_the_period_halves_m():
 
 def test_a_ring_that_slows_with_current_fails():
     nominal, _ = pair(25e-9, 0.9)
-    _, faster = pair(25e-9, 0.9)
     slower = record(25.5e-9, raised=True)
     with pytest.raises(osc.OscError):
         osc.measure(nominal, slower, VDD, WAIT)
-    assert faster is not None
 
 
 def test_settling_ring_is_timed():

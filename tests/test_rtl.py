@@ -12,17 +12,17 @@ CASES = sorted((ROOT / "tests" / "cases").glob("sort3s_*.txt"))
 
 
 @pytest.fixture(scope="module")
-def sortdir(tmp_path_factory):
+def sort_folder(tmp_path_factory):
     workdir = tmp_path_factory.mktemp("sort3s")
     rtl_sort.compile_bench(workdir)
     return workdir
 
 
 @pytest.fixture(scope="module")
-def casevvp(tmp_path_factory):
+def case_vvp(tmp_path_factory):
     vvp = tmp_path_factory.mktemp("cases") / "logic_cases.vvp"
     sources = [str(ROOT / "benches" / "logic_cases_tb.sv")] + rtl_sort.logic_sources()
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources], check=True, capture_output=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT), "-o", str(vvp), *sources], check=True, capture_output=True)
     return vvp
 
 
@@ -47,31 +47,32 @@ def test_case_files_exist():
 
 
 @pytest.mark.parametrize("path", CASES, ids=[p.stem for p in CASES])
-def test_cases_match_reference(path, sortdir):
-    c = sort3s.read_counts(path)
-    order, masks = rtl_sort.rtl_order(c, sortdir)
-    assert order == sort3s.order(c)
+def test_cases_match_reference(path, sort_folder):
+    cell_counts = sort3s.read_counts(path)
+    order, masks = rtl_sort.rtl_order(cell_counts, sort_folder)
+    assert order == sort3s.order(cell_counts)
     assert masks == sort3s.masks(order)
 
 
 @pytest.mark.parametrize("seed", range(1, 13))
-def test_seeded_random_counts_match_reference(seed, sortdir):
+def test_seeded_random_counts_match_reference(seed, sort_folder):
     rng = random.Random(seed)
     if seed % 3 == 0:
-        c = [rng.randint(1, 2047) for _ in range(14)]
+        cell_counts = [rng.randint(1, 2047) for _ in range(14)]
     elif seed % 3 == 1:
-        c = [rng.randint(845, 855) for _ in range(14)]          # many ties
+        cell_counts = [rng.randint(845, 855) for _ in range(14)]     # many ties
     else:
-        c = [max(1, round(rng.gauss(850, 17))) for _ in range(14)]
-    order, masks = rtl_sort.rtl_order(c, sortdir)
-    assert order == sort3s.order(c)
+        cell_counts = [max(1, round(rng.gauss(850, 17))) for _ in range(14)]
+    order, masks = rtl_sort.rtl_order(cell_counts, sort_folder)
+    assert order == sort3s.order(cell_counts)
     assert masks == sort3s.masks(order)
 
 
-def test_sort_takes_the_same_cycles_for_any_counts(sortdir):
-    runs = [rtl_sort.rtl_run(c, sortdir) for c in ([850 + k for k in range(14)], [1] * 14, [2047 - 97 * k for k in range(14)])]
+def test_sort_takes_the_same_cycles_for_any_counts(sort_folder):
+    cases = ([850 + k for k in range(14)], [1] * 14, [2047 - 97 * k for k in range(14)])
+    runs = [rtl_sort.rtl_run(case, sort_folder) for case in cases]
     assert len({run["sort_cycles"] for run in runs}) == 1
-    # back to back, the divider keeps a current every 13 cycles: 12 of division and the load
+    # back to back, the divider gives a current every 13 cycles (12 of division and the load)
     assert all(run["div_cycles"] <= 14 * 13 + 1 for run in runs)
 
 
@@ -87,39 +88,41 @@ def test_rtl_sort_rejects_garbled_output():
             rtl_sort.parse(bad)
 
 
-def test_rtl_sort_rejects_garbled_counts(sortdir):
+def test_rtl_sort_rejects_garbled_counts(sort_folder):
     with pytest.raises(sort3s.SortError):
-        rtl_sort.rtl_order([850] * 13, sortdir)
+        rtl_sort.rtl_order([850] * 13, sort_folder)
 
 
-def test_error_cases(casevvp):
-    found = figures(run_case(casevvp, "errors"))
+def test_error_cases(case_vvp):
+    found = figures(run_case(case_vvp, "errors"))
     assert found["failures"] == "0"
 
 
-def test_windows_match_counts_from_edges(casevvp):
-    # A full run at N_TARGET = 850: each window's count equals measure/counts.py's count from the
-    # same OSC rises and CLK edges, exactly.
-    lines = run_case(casevvp, "windows")
+def test_windows_match_counts_from_edges(case_vvp):
+    # full run at N_TARGET = 850, against measure/counts.py on the same edges
+    lines = run_case(case_vvp, "windows")
     found = figures(lines)
     assert found["failures"] == "0"
+
     rise0, period = float(found["clk_rise0"]), float(found["clk_period"])
     n = np.arange(20000)
     rise, fall = rise0 + period * n, rise0 + period / 2 + period * n
-    windows, cur = [], None
+
+    windows, window = [], None
     for line in lines:
         name, _, value = line.partition(" = ")
         if name == "arm":
-            cur = {"arm": float(value), "osc": []}
+            window = {"arm": float(value), "osc": []}
         elif name == "osc_rise":
-            cur["osc"].append(float(value))
+            window["osc"].append(float(value))
         elif name == "window":
-            cur["periods"], cur["count"] = map(int, value.split())
-            windows.append(cur)
+            window["periods"], window["count"] = map(int, value.split())
+            windows.append(window)
+
     assert len(windows) == 15                                  # probe and 14 cells
     assert windows[0]["periods"] == 8
     m = counts.m_from_probe(windows[0]["count"], 850)
-    assert all(w["periods"] == m for w in windows[1:])
-    for w in windows:
-        assert w["count"] == counts.expected_count(rise, fall, w["osc"], w["arm"], w["periods"])
+    assert all(window["periods"] == m for window in windows[1:])
+    for window in windows:
+        assert window["count"] == counts.expected_count(rise, fall, window["osc"], window["arm"], window["periods"])
 

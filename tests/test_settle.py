@@ -1,5 +1,3 @@
-"""Tests of the settling measurement on records with a known answer."""
-
 import math
 from pathlib import Path
 
@@ -23,7 +21,7 @@ def clock(t):
 
 
 def data(t, first=16.825e-9, toggle=176.825e-9, dips=26):
-    """The bench's D: up at `first`, then low for one cycle in every two, `dips` times."""
+    """The bench's D, up at first and then low every other cycle, dips times."""
     d = np.clip((t - first) / 100e-12, 0, 1)
     for k in range(dips):
         down = toggle + 8e-9 * k
@@ -43,8 +41,7 @@ def latch_times(t, d):
 
 
 def response(t, d, delay=0.3e-9, tau=0.2e-9, tail=0.0, tail_tau=15e-9, size=1.0, only=None):
-    """vdiff of a first-order output; `tail` LSB decaying with tail_tau follows each step in `only`
-    ('single', 'toggled' or None for both)."""
+    """vdiff of a first-order output, with a tail after the step in only ('single', 'toggled' or None for both)."""
     v = np.full_like(t, FS)
     level = FS
     events = latch_times(t, d)
@@ -97,7 +94,7 @@ def test_twice_the_time_constant_is_seen():
 
 
 def test_a_slow_bias_tail_sets_the_time_and_the_residual():
-    """One LSB decaying with 15 ns: out of the band until 15 ns * ln 2 = 10.4 ns after the edge."""
+    """One LSB decaying with 15 ns stays out of the band for 15 ns * ln 2 = 10.4 ns."""
     d = data(T)
     single, toggled = run(response(T, d, tail=1.0, tail_tau=15e-9, only="single"), d=d)
     assert single["settle_ns"] == pytest.approx(0.3 + 15 * math.log(2.0), rel=0.01)

@@ -1,5 +1,3 @@
-"""Tests of the 3S-CS reference (measure/sort3s.py)."""
-
 from pathlib import Path
 
 import pytest
@@ -11,17 +9,17 @@ HAND = [800, 900, 1000, 1100, 1200, 1300, 1400, 1500, 1600, 1700, 1800, 1900, 20
 
 
 def test_hand_worked_case():
-    # Currents 2^22 // c, worked by hand:
+    # currents 2^22 // c, worked by hand
     assert sort3s.currents(HAND) == [5242, 4660, 4194, 3813, 3495, 3226, 2995, 2796, 2621, 2467,
                                      2330, 2207, 2097, 2049]
     # Stage 1: cell 13 has the smallest current, so rank j is cell 13 - j and pair j = (13 - j, j).
     pairs, sums = sort3s.stage1(HAND)
     assert pairs == [(13, 0), (12, 1), (11, 2), (10, 3), (9, 4), (8, 5), (7, 6)]
     assert sums == [7291, 6757, 6401, 6143, 5962, 5847, 5791]
-    # Stage 2: ascending sums P6 P5 P4 P3 P2 P1 P0; groups {P6, P0} 13082, {P5, P1} 12604,
-    # {P4, P2} 12363, S = P3. Stage 3: G1 = {P4, P2}, G2 = {P5, P1}, G3 = {P6, P0}; T = 44192.
-    # G1, r = 0: larger (P2) first. G3, r = 7 * 12363 - 2 * 44192 = -1843: larger (P0) first.
-    # S = P3. G2, r = 2 * 44192 - 7 * 12604 = 156 > 0: smaller (P5) first.
+    # Stage 2: the sums ascend P6 P5 P4 P3 P2 P1 P0, giving groups {P6, P0} 13082, {P5, P1} 12604,
+    # {P4, P2} 12363 and S = P3. Stage 3: G1 = {P4, P2}, G2 = {P5, P1}, G3 = {P6, P0}, T = 44192.
+    # G1 has r = 0, larger (P2) first. G3 has r = 7 * 12363 - 2 * 44192 = -1843, larger (P0) first.
+    # S = P3. G2 has r = 2 * 44192 - 7 * 12604 = 156 > 0, smaller (P5) first.
     assert sort3s.order(HAND) == [(11, 2), (9, 4), (13, 0), (7, 6), (10, 3), (8, 5), (12, 1)]
     assert sort3s.order(sort3s.read_counts(CASES / "sort3s_hand.txt")) == sort3s.order(HAND)
 
@@ -40,7 +38,7 @@ def test_natural_masks():
 
 
 def test_ties_r7_case():
-    # Every count equal: every stage by its tie rule; r = 0 before each group, so larger first.
+    # With every count equal, each stage takes its tie rule and r = 0 puts the larger pair first.
     counts = sort3s.read_counts(CASES / "sort3s_ties_r7.txt")
     assert sort3s.order(counts) == [(6, 7), (0, 13), (4, 9), (2, 11), (3, 10), (5, 8), (1, 12)]
 
@@ -58,8 +56,8 @@ def test_stage1_tie_takes_lower_cell_first():
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_unequal_values_in_both_orders(swap):
-    # The cell with the larger count (smaller current) is paired with the smallest count, whichever
-    # index holds it; swapping two counts swaps the two cells in the order.
+    # The largest count is paired with the smallest, whichever index holds it, so swapping the two
+    # counts swaps the two cells in the order.
     counts = list(HAND)
     if swap:
         counts[0], counts[13] = counts[13], counts[0]
@@ -75,14 +73,14 @@ def test_unequal_values_in_both_orders(swap):
 
 
 def test_current_differs_for_adjacent_counts():
-    # R14: with 2^22, adjacent counts up to 2047 never share a current, so ranking by count and by
-    # current agree.
-    cur = [(1 << 22) // c for c in range(1, 2048)]
-    assert all(a > b for a, b in zip(cur, cur[1:]))
+    # With 2^22, counts up to 2047 never share a current, and ranking by count agrees with ranking by
+    # current (design review R14).
+    currents = [(1 << 22) // c for c in range(1, 2048)]
+    assert all(a > b for a, b in zip(currents, currents[1:]))
 
 
 def test_r_sign_picks_the_pair():
-    # Make G2's r change sign by moving one count: the first pair of G2 flips.
+    # one count moved so that G2's r changes sign and its first pair flips
     base = sort3s.order(HAND)
     assert base[5] == (8, 5)                  # r = 156 > 0: smaller first
     counts = list(HAND)

@@ -1,5 +1,3 @@
-"""Tests of the top bench's figures (measure/top_post.py), its schedule and its generated deck."""
-
 import subprocess
 import sys
 from pathlib import Path
@@ -7,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import top_plan as plan
-from measure import rtl_sort, sort3s, top_post
+from benches import gen_top, top_plan as plan
+from measure import counts, rtl_sort, sort3s, top_post
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -20,7 +18,7 @@ def test_ramp_error_known_bow():
     bow = 0.3 * np.sin(np.pi * codes / 252)  # 0.3 LSB at mid-scale
     v = 0.2 + lsb * (codes + bow)
     assert top_post.ramp_error(v, codes) == pytest.approx(0.3, abs=2e-3)
-    # the same bow on a rising transfer gives the same figure (sign of the transfer does not matter)
+    # same bow on a rising transfer
     assert top_post.ramp_error(-v, codes) == pytest.approx(0.3, abs=2e-3)
 
 
@@ -43,41 +41,41 @@ def test_ramp_error_no_span_fails():
 
 def test_expected_states_half_and_binary():
     lut = sort3s.masks([(3, 10), (0, 13), (1, 2), (4, 5), (6, 7), (8, 9), (11, 12)])
-    want = top_post.expected_states(0b00110101, lut)   # MSBs 1: pair (3, 10); binary 10101
+    want = top_post.expected_states(0b00110101, lut)   # MSBs 1 select pair (3, 10), binary 10101
     assert want["h3"] == 1 and want["h10"] == 1
     assert sum(want[f"h{k}"] == 1 for k in range(14)) == 2
     assert [want[f"b{k}"] for k in range(5)] == [1, -1, 1, -1, 1]
 
 
-def _states_for(codes, lut):
+def states_for(codes, lut):
     states = {cell: np.zeros(len(codes), int) for cell in top_post.CELLS}
     for j, code in enumerate(codes):
-        for cell, s in top_post.expected_states(code, lut).items():
-            states[cell][j] = s
+        for cell, state in top_post.expected_states(code, lut).items():
+            states[cell][j] = state
     return states
 
 
 def test_mask_error_counts_each_wrong_state():
     lut = sort3s.masks(sort3s.natural_order())
     codes = list(range(0, 256, 4))
-    states = _states_for(codes, lut)
+    states = states_for(codes, lut)
     assert top_post.mask_error(states, codes, lut) == 0
     states["h5"][40] *= -1          # one cell on the wrong side
     states["b3"][7] = 0             # one cell on neither side
     assert top_post.mask_error(states, codes, lut) == 2
-    # the states of the natural LUT, judged against a sorted LUT, differ
+    # natural LUT's states judged against a sorted LUT
     other = sort3s.masks([(3, 10), (0, 13), (1, 2), (4, 5), (6, 7), (8, 9), (11, 12)])
-    assert top_post.mask_error(_states_for(codes, lut), codes, other) > 0
+    assert top_post.mask_error(states_for(codes, lut), codes, other) > 0
 
 
 def test_switch_states_reads_gates():
     t = np.array([0.0, 1.0, 2.0])
-    lev = {}
+    levels = {}
     for cell in top_post.CELLS:
-        lev[f"v(xdut.gp_{cell})"] = np.array([1.2, 0.4, 1.2])
-        lev[f"v(xdut.gn_{cell})"] = np.array([0.4, 1.2, 1.2])
-    s = top_post.switch_states(t, lev, np.array([0.0, 1.0, 2.0]), 0.6)
-    assert list(s["h0"]) == [1, -1, 0]
+        levels[f"v(xdut.gp_{cell})"] = np.array([1.2, 0.4, 1.2])
+        levels[f"v(xdut.gn_{cell})"] = np.array([0.4, 1.2, 1.2])
+    states = top_post.switch_states(t, levels, np.array([0.0, 1.0, 2.0]), 0.6)
+    assert list(states["h0"]) == [1, -1, 0]
 
 
 def test_count_error_in_both_orders():
@@ -116,8 +114,7 @@ def square(t, first_rise, period, start, stop, edge=50e-12):
 
 
 def counting_record(mux_rises=((100.7e-9,), (500.7e-9,)), ring0=(101.3e-9, 25e-9)):
-    """CLK rising at 2 + 4k ns; cell 0's ring at 25 ns (first rise, period) while MUXEN_0 is high, cell 1's
-    at 30 ns."""
+    """CLK rising at 2 + 4k ns, and the ring at ring0 while MUXEN_0 is high and at 30 ns for cell 1."""
     t = np.arange(0, 1100e-9, 20e-12)
     clk = square(t, 2e-9, 4e-9, 0, 1)
     osc = square(t, ring0[0], ring0[1], ring0[0] - 0.3e-9, 480e-9) + square(t, 501.3e-9, 30e-9, 501e-9, 1000e-9)
@@ -136,12 +133,10 @@ def test_expected_counts_known_answer():
 
 
 def test_expected_counts_arm_on_the_rising_domain():
-    """MUXEN_0 is launched by the rising edge at 98 ns, so the rising domain arms WAIT rising edges later,
-    at 98 + 4 WAIT ns, and the falling domain at the next falling edge. A ring rise is put 1.7 ns before
-    that arm and the ring runs at 25.5 ns: each domain's window then spans 102 ns from 51 ns past the
-    rise, which holds 25 rising and 26 falling edges. Arming on the falling edge 2 ns earlier would drop
-    that rise instead and count 52."""
-    from measure import counts
+    # MUXEN_0 is launched at 98 ns, so the rising domain arms at 98 + 4 WAIT ns and the falling domain at
+    # the next falling edge. With a ring rise 1.7 ns before that arm and 25.5 ns periods, each window spans
+    # the 102 ns from 51 ns past that rise, holding 25 rising and 26 falling edges. Arming on the falling
+    # edge 2 ns earlier would drop that rise and count 52.
     first = 96.3e-9 + 4e-9 * counts.WAIT - 5 * 25.5e-9
     record = counting_record(ring0=(first, 25.5e-9))
     assert top_post.expected_counts(record, 0.6, 4) == {0: 51, 1: 60}
@@ -157,20 +152,19 @@ def test_expected_counts_with_muxen_rising_twice_fails():
 
 
 def test_expected_counts_with_no_window_fails():
-    from measure import counts
     with pytest.raises(counts.CountError):
         top_post.expected_counts(counting_record(((100.7e-9,), (880.7e-9,))), 0.6, 4)
 
 
 def test_read_back_decodes_bits():
     t = np.linspace(0, plan.T_STOP, 20001)
-    lev = {f"v(rd{k})": np.zeros_like(t) for k in range(11)}
+    levels = {f"v(rd{k})": np.zeros_like(t) for k in range(11)}
     values = {addr: 3 * addr + 1000 * (addr % 2) for addr in range(15)}
     for cycle, addr in plan.read_cycles():
         inside = (t > plan.t_rise(cycle) + 0.1e-9) & (t < plan.t_rise(cycle + 1))
         for k in range(11):
-            lev[f"v(rd{k})"][inside] = 1.2 * (values[addr] >> k & 1)
-    assert top_post.read_back(t, lev, 0.6) == values
+            levels[f"v(rd{k})"][inside] = 1.2 * (values[addr] >> k & 1)
+    assert top_post.read_back(t, levels, 0.6) == values
 
 
 @pytest.mark.parametrize("done_at,err_at,fails", [(800e-9, None, False), (None, None, True),
@@ -178,16 +172,16 @@ def test_read_back_decodes_bits():
                                                   (800e-9, 900e-9, True)])
 def test_ramp_needs_a_clean_calibration(done_at, err_at, fails):
     t = np.linspace(0, plan.T_STOP, 12001)
-    lev = {"v(done)": np.zeros_like(t), "v(err)": np.zeros_like(t)}
+    levels = {"v(done)": np.zeros_like(t), "v(err)": np.zeros_like(t)}
     if done_at is not None:
-        lev["v(done)"][t >= done_at] = 1.2
+        levels["v(done)"][t >= done_at] = 1.2
     if err_at is not None:
-        lev["v(err)"][t >= err_at] = 1.2
+        levels["v(err)"][t >= err_at] = 1.2
     if fails:
         with pytest.raises(top_post.TopError):
-            top_post.check_calibrated(t, lev, 0.6)
+            top_post.check_calibrated(t, levels, 0.6)
     else:
-        top_post.check_calibrated(t, lev, 0.6)
+        top_post.check_calibrated(t, levels, 0.6)
 
 
 def test_logic_level_rejects_mid_rail():
@@ -225,10 +219,9 @@ def test_garbled_preload_fails(tmp_path):
 
 def icarus_cal_done(tmp_path, osc_period_ns):
     """(CAL_DONE cycle, CAL_ERR) of the logic alone on the deck's input sequence."""
-    from benches import gen_top
     waves = gen_top.waveforms(plan.read_preload())
-    ties = {**{f"caln{k}": b for k, b in gen_top.bits(plan.CAL_N, 4).items()},
-            **{f"ntg{k}": b for k, b in gen_top.bits(plan.N_TARGET, 11).items()}}
+    ties = {**{f"caln{k}": bit for k, bit in gen_top.bits(plan.CAL_N, 4).items()},
+            **{f"ntg{k}": bit for k, bit in gen_top.bits(plan.N_TARGET, 11).items()}}
     cycles = plan.RAMP0 + 20
     rows = []
     for cycle in range(cycles):
@@ -244,18 +237,20 @@ def icarus_cal_done(tmp_path, osc_period_ns):
             word = word << 1 | bit
         rows.append(f"{word:011x}")
     (tmp_path / "inputs.hex").write_text("\n".join(rows) + "\n")
+
     sources = [str(CASES / "top_sequence_tb.sv"), str(ROOT / "rtl" / "bp_cosim.sv")] + rtl_sort.logic_sources()
     subprocess.run(["iverilog", "-g2012", f"-Ptop_sequence_tb.CYCLES={cycles}",
                     f"-Ptop_sequence_tb.OSC_PERIOD={osc_period_ns}", "-o", "seq.vvp", *sources],
                    cwd=tmp_path, check=True, capture_output=True)
-    run = subprocess.run(["vvp", "-n", "seq.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120, check=True)
+    run = subprocess.run(["vvp", "-n", "seq.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                         check=True)
     found = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
     return int(found["cal_done_cycle"]), int(found["cal_err"])
 
 
+# 48 and 34 MHz, the ring's span in the osc bench over the corners and crossings
 @pytest.mark.parametrize("osc_period_ns", [20.8, 29.4])
 def test_ramp_starts_at_least_8_cycles_after_cal_done(tmp_path, osc_period_ns):
-    """The ring's frequency in the osc bench spans 34 to 48 MHz over the corners and crossings."""
     done, err = icarus_cal_done(tmp_path, osc_period_ns)
     assert err == 0
     assert 0 <= done <= plan.RAMP0 - 8

@@ -1,5 +1,3 @@
-"""Tests of the waveform reader and crossing finder."""
-
 import numpy as np
 import pytest
 
@@ -14,10 +12,10 @@ def write(tmp_path, text):
 
 def test_reads_columns_by_name(tmp_path):
     path = write(tmp_path, " time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n 2e-9 5 6\n")
-    w = waves.read_wrdata(path)
-    assert np.allclose(w["time"], [0, 1e-9, 2e-9])
-    assert np.allclose(w["v(b)"], [2, 4, 6])
-    assert w["scale"] is not None
+    columns = waves.read_wrdata(path)
+    assert np.allclose(columns["time"], [0, 1e-9, 2e-9])
+    assert np.allclose(columns["v(b)"], [2, 4, 6])
+    assert columns["scale"] is not None
 
 
 @pytest.mark.parametrize("text", ["", "time v(a)\n0 1\n", "0 1\n1 2\n2 3\n", "time v(a)\n0 1\n1 x\n2 3\n",

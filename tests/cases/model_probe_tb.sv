@@ -1,4 +1,3 @@
-// Small cases on the model alone, chosen by +case=NAME, each printing "name = value" lines.
 `timescale 1ns / 1ps
 
 module model_probe_tb;
