@@ -65,7 +65,7 @@ inl settle osc supply logic_cases logic model: deps rtl layout
 	signoff sim $(CONFIG) $@ --corner tt
 
 # The logic through the kit's stock OpenROAD flow to detailed routing, timed at the kit's slow and fast
-# corners and its power taken at tt (flow/run.sh): about 13 minutes on three threads, 34 CPU-minutes.
+# corners and its power taken at tt (flow/run.sh): about 7 minutes on 8 cores, 38 CPU-minutes.
 flow: deps
 	signoff sim $(CONFIG) flow --corner tt
 

@@ -1,10 +1,11 @@
 #!/bin/sh
 set -eu
-# The whole run, CI's longest bench, takes three threads; routes and timing come out as on one.
-# --global stops after global routing and gives only the power, with wires estimated from the global
-# routes: the supply bench's run, on one thread and a ninth of the CPU.
+# The whole run takes every core: signoff starts it last among the long benches, when the others are
+# done, and routes and timing come out as on one thread. --global stops after global routing and gives
+# only the power, with wires estimated from the global routes: the supply bench's run, on one thread
+# and a ninth of the CPU.
 stage=route
-threads=3
+threads=$(getconf _NPROCESSORS_ONLN)
 if [ $# -eq 2 ] && [ "$1" = "--global" ]; then
     stage=grt
     threads=1
