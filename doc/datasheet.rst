@@ -18,7 +18,7 @@ Three-Stage Current Source Sorting" (Mohyar and Kobayashi, sections 2 and 4).
 Performance
 -----------
 
-Figures from the whole `.ci/run` on a clean clone of commit faaecfd (2026-12-23), over the four locked corners,
+Figures from the whole `.ci/run` on a clean clone of commit b1c7ab9 (2026-12-23), over the four locked corners,
 the crossings that rows name and five mismatch seeds where a row asks for them. Both configurations ended
 SIGNOFF PASS.
 
@@ -78,9 +78,9 @@ SIGNOFF PASS.
      - model
    * - 7, supply current at full-scale code (supply)
      - 10 mA
-     - 5.46 mA (4.37 transistors, 1.09 logic)
+     - 5.49 mA (4.37 transistors, 1.13 logic)
      - tt
-     - transistors and routed logic (estimate)
+     - transistors and logic after global routing (estimate)
    * - model against the transistors' INL curve (model_fit)
      - 0.15 LSB
      - 0.026 LSB (0.015 to 0.026)

@@ -314,3 +314,15 @@ A shared input failed setup after hold repair
 bench's extraction makes the wires 11 % heavier at slow.
 
 *Fix:* a setup margin of 0.15 ns in the flow's repair (``flow/config.mk``). The bench then gives +0.071 ns.
+
+The flow on one thread under signoff
+------------------------------------
+*Seen:* with ``NUM_CORES=$(nproc)`` the flow bench's detailed route ran on one thread under
+``signoff sim`` (pin access took 1:39 of CPU in 1:39), although three threads given as a number had run
+on three.
+
+*Cause:* nproc reports what OMP_NUM_THREADS allows when that is set (``OMP_NUM_THREADS=1 nproc`` prints
+1). The bench's environment was not printed, so that it sets the variable is inferred, not seen.
+
+*Fix:* ``getconf _NPROCESSORS_ONLN`` in ``flow/run.sh``. In the CI run of b1c7ab9 the route ran on 8
+threads (pin access 1:33 of CPU in 19 s).

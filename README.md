@@ -38,10 +38,10 @@ the real logic over 200 mismatch draws. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Figures from the whole `.ci/run` on a clean clone of commit b56f09b (2026-12-23; the model, logic bench, flow and supply rows from commit faaecfd), over the four locked
+Figures from the whole `.ci/run` on a clean clone of commit b1c7ab9 (2026-12-23), over the four locked
 corners (tt, ss_cold, ss_hot, ff_hot), the two crossings that rows name, and five mismatch seeds where a row
-asks for them. `signoff run signoff/bucket_pair.toml` ended SIGNOFF OPEN (all that failed is listed in
-`signoff/pending`; at faaecfd it ended SIGNOFF PASS) and `signoff run signoff/unit_array.toml` ended SIGNOFF PASS.
+asks for them. `signoff run signoff/bucket_pair.toml` and `signoff run signoff/unit_array.toml` both ended
+SIGNOFF PASS.
 
 In `bucket_pair` every block is on its schematic except the unit array, which is drawn and extracted with its
 capacitance (signoff prints these rows "on the schematic"). In `unit_array` the array is extracted with its
@@ -61,7 +61,7 @@ resistance too, and the rest of the core stays schematic.
 | 4, cell_time: time to measure one cell | <= 2 us | 1.848 us (1.808 to 1.848) | ss_cold; 4 corners | schematic, array drawn |
 | 4, count_step_fast | <= 0.25 % | 0.145 % | ff_hot at 1.08 V | schematic, array drawn |
 | 4, cell_time_slow | <= 2 us | 1.848 us | ss_cold at 1.32 V | schematic, array drawn |
-| 7, supply: converting at full-scale code | <= 10 mA | 5.46 mA (4.37 transistors, 1.09 routed logic, estimate) | tt | schematic, array drawn, routed logic |
+| 7, supply: converting at full-scale code | <= 10 mA | 5.49 mA (4.37 transistors, 1.13 logic, estimate) | tt | schematic, array drawn, logic after global routing |
 | 5, cal_gain: median INL after over before, 200 draws | <= 0.6 | 0.536 (0.523 to 0.536) | tt; 4 corners | model |
 | 6, sfdr: after calibration, worst of 20 draws | >= 50 dBc | 65.5 dBc (65.5 to 67.2) | ss_cold; 4 corners | model |
 | model_fit: model against the transistors' INL | <= 0.15 LSB | 0.026 LSB | ff_hot seed 5; 4 corners x 5 seeds | model and schematic |
@@ -83,30 +83,32 @@ The project's own rows in the same run, all met:
 | cal_partial_m, cnt_b2b, cal_resort, cnt_m_on_start, logic_reset_values: logic cases | 0 | 0 | Icarus |
 
 The planted faults were each caught: `fault_circuit` (mux switches at minimum length) by row `mux_drop`,
-`fault_logic` (a repeated run checks a stale median) by row `cal_resort`, and `fault_layout` (a unit's
-drain on the wrong cell) by LVS.
+`fault_logic` (a repeated run checks a stale median) by row `cal_resort`, `fault_circuit_model` (a binary
+cell's cascode gate on VBN) by row `cal_gain`, and `fault_layout` (a unit's drain on the wrong cell) by LVS.
 
 ## CI time
 
-The run of b56f09b took 40 minutes 31 seconds on this machine's 8 cores, and 290 CPU-minutes (user plus system,
-from `time`), against the plan's aim of 240. The run of faaecfd, with the model, the logic bench and two runs of the stock flow
-(flow and supply), took 91 minutes and 411 CPU-minutes. The table is from that run. The two configurations run side by
-side; there the two flow runs started late and set the wall time. signoff reports no CPU time a run, so the
-table shares out each configuration's measured CPU time in proportion to its runs' wall times.
+The run of b1c7ab9 took 62 minutes 19 seconds on this machine's 8 cores, over the hour that CI is allowed,
+and 459 CPU-minutes (user plus system, from `time`), against the plan's aim of 240. The machine is full for
+the first 45 minutes, with inl, the resistive array's settling runs and top taking most of it. The two configurations run side by side. signoff starts the benches
+in the order of the specification's rows, so the stock flow starts after the other long benches and takes
+every core then; the supply bench takes its own run of the flow to global routing only. signoff reports no
+CPU time a run, so the table shares out each configuration's measured CPU time in proportion to its runs'
+wall times, except for the flow runs, which print their own.
 
 | configuration | bench | runs | CPU-minutes |
 |---|---|---|---|
-| bucket_pair | inl | 20 | 125 |
-| bucket_pair | top | 4 | 53 |
-| bucket_pair | supply (transistor deck and its own run of the stock flow) | 1 | 44 |
-| bucket_pair | flow (the stock flow, timing at slow and fast) | 1 | 43 |
-| bucket_pair | settle | 4 | 27 |
-| bucket_pair | osc | 6 | 15 |
-| bucket_pair | count_pair | 5 | 11 |
-| bucket_pair | model | 4 | 7 |
-| bucket_pair | faults (circuit, logic, circuit against the model) | 3 + 4 | about 4 |
+| bucket_pair | inl | 20 | 150 |
+| bucket_pair | top | 4 | 57 |
+| bucket_pair | flow (the stock flow on 8 cores, 12 minutes from minute 45; its own count) | 1 | 50 |
+| bucket_pair | settle | 4 | 36 |
+| bucket_pair | osc | 6 | 18 |
+| bucket_pair | count_pair | 5 | 17 |
+| bucket_pair | model | 4 | 8 |
+| bucket_pair | supply (transistor deck and its own run of the flow to global routing, 4.1 of them) | 1 | 5 |
+| bucket_pair | faults (circuit, logic, circuit against the model) | 3 + 4 | about 6 |
 | bucket_pair | logic, logic_cases | 2 | under 1 |
-| unit_array | settle (single step, resistive array) | 4 | 85 |
+| unit_array | settle (single step, resistive array) | 4 | 113 |
 | unit_array | array, DRC, LVS, extraction, fault | 4 + 4 | 1 |
 | | build and tests | | under 1 |
 
@@ -125,7 +127,7 @@ The tests (measurements, the 3S-CS reference, the logic in Icarus, the generator
 Each target installs the Python packages it uses (`requirements.txt`) and builds what it needs. `make build`
 compiles the logic, writes the generated files' copies and draws the array; `make inl`, `make settle`,
 `make osc`, `make supply`, `make logic`, `make logic_cases` and `make array` run one bench at the typical
-corner, `make model` the model's bench, `make flow` the stock flow (about 30 minutes on one core),
+corner, `make model` the model's bench, `make flow` the stock flow (about 7 minutes on 8 cores),
 `make count_pair` its bench at ss_hot over five seeds, and `make crossings` the blocks' shortest benches at
 the crossings of the specification's ranges (`doc/crossings.rst`). `.ci/run` installs what the project uses, builds, runs `make test` and then
 `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`.
