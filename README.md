@@ -88,11 +88,11 @@ cell's cascode gate on VBN) by row `cal_gain`, and `fault_layout` (a unit's drai
 
 ## CI time
 
-The run of b1c7ab9 took 62 minutes 19 seconds on this machine's 8 cores, over the hour that CI is allowed,
-and 459 CPU-minutes (user plus system, from `time`), against the plan's aim of 240. The machine is full for
-the first 45 minutes, with inl, the resistive array's settling runs and top taking most of it. The two configurations run side by side. signoff starts the benches
-in the order of the specification's rows, so the stock flow starts after the other long benches and takes
-every core then; the supply bench takes its own run of the flow to global routing only. signoff reports no
+The run of b1c7ab9 took 62 minutes 19 seconds on this machine's 8 cores, over the project's 60-minute bound and
+within the machine's 120, and 459 CPU-minutes (user plus system, from `time`), against the plan's aim of 240. The machine is full for
+the first 45 minutes, with inl, the resistive array's settling runs and top taking most of it. The two configurations run side by side. In this run and the one before it
+signoff started the benches in the order of the specification's rows, so the stock flow started after the other long benches, at minute 45, and
+took every core then; the supply bench takes its own run of the flow to global routing only. signoff reports no
 CPU time a run, so the table shares out each configuration's measured CPU time in proportion to its runs'
 wall times, except for the flow runs, which print their own.
 
