@@ -1,7 +1,7 @@
 # Bucket-Pair: build, tests and the benches that are run one at a time while designing.
 CONFIG := signoff/bucket_pair.toml
 BUILD  := build
-RTL    := rtl/bp_div.sv rtl/bp_meas.sv rtl/bp_sort3s.sv rtl/bp_lut.sv rtl/bp_cal.sv rtl/bp_top.sv rtl/bp_cosim.sv
+RTL    := rtl/bp_file.sv rtl/bp_div.sv rtl/bp_meas.sv rtl/bp_sort3s.sv rtl/bp_lut.sv rtl/bp_cal.sv rtl/bp_top.sv rtl/bp_cosim.sv
 CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 .PHONY: build deps rtl layout layout_png generate test top inl settle osc count_pair supply logic_cases logic model flow array crossings clean

@@ -177,3 +177,6 @@ task automatic wait_result(output int result, inout int cycles);
     #1;
     if (OSCEN !== 1'b0 || DIS !== 14'd0 || MUXEN !== 14'd0) fail("DIS, MUXEN or OSCEN not low after a run");
 endtask
+
+`define BP_SORT dut.u_sort
+`include "benches/file_reads.svh"

@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.flow_reports import (FlowError, antenna_violations, clock_latency, drc_violations,  # noqa: E402
-                                  electrical_violations, read_checks, router_violations, worst)
+                                  electrical_violations, read_checks, router_violations, synthesis_cells,
+                                  worst)
 
 USAGE = "usage: python3 benches/flow.py [WORKDIR]   (default: $SIGNOFF_DIR)"
 CORNERS = ("slow", "fast")
@@ -36,6 +37,7 @@ def figures(work):
     d_paths = read_checks(read(timing / "d_slow.json"), "d_slow.json")
     latency = max(clock_latency(path) for path in d_paths)
     found = {
+        **synthesis_cells(read(work / "reports" / DESIGN / "synth_stat.txt")),
         "route_violations": drc + antenna,
         "setup_slack_ns": setup[0],
         "hold_slack_ns": hold[0],
@@ -55,7 +57,7 @@ def main(argv):
     work = Path(where).resolve()
     run = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], cwd=ROOT)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"flow: {(used.ru_utime + used.ru_stime) / 60:.1f} CPU-minutes (user and system)")
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
     if run.returncode != 0:
         print(f"flow: flow/run.sh failed ({run.returncode})", file=sys.stderr)
         return 1

@@ -108,16 +108,22 @@ def order_errors(counts, words):
     return bad
 
 
-def b2b_errors(found):
+def reference_errors(found, case, tags):
+    """LUT pair positions that differ from the reference on the counts read back after each run,
+    and the case's own failed checks."""
     errors = 0
-    for tag in ("b2b_a", "b2b_b", "b2b_c"):
+    for tag in tags:
         try:
             counts = [int(word) for word in found[f"{tag}_counts"].split()]
             words = found[f"{tag}_masks"].split()
         except (KeyError, ValueError):
-            raise CaseError(f"case b2b: {tag} counts or masks missing or garbled") from None
+            raise CaseError(f"case {case}: {tag} counts or masks missing or garbled") from None
         errors += order_errors(counts, words)
-    return errors + number(found, "b2b_fail", "b2b")
+    return errors + number(found, f"{case}_fail", case)
+
+
+def b2b_errors(found):
+    return reference_errors(found, "b2b", ("b2b_a", "b2b_b", "b2b_c"))
 
 
 def read_b2b_counts(path):
@@ -140,6 +146,9 @@ def figures(vvp, workdir):
         "m_on_start_err": number(run_case(vvp, "m_on_start"), "m_on_start_err", "m_on_start"),
         "idle_write_err": number(run_case(vvp, "idle_write"), "idle_write_err", "idle_write"),
         "gate_off_err": number(run_case(vvp, "gate_off"), "gate_off_err", "gate_off"),
+        "done_order_err": reference_errors(run_case(vvp, "done_order"), "done_order", ("done_order",)),
+        "start_held_err": number(run_case(vvp, "start_held"), "start_held_err", "start_held"),
+        "tie_order_err": reference_errors(run_case(vvp, "ties"), "ties", ("ties_a", "ties_b")),
     }
 
 

@@ -465,6 +465,101 @@ module logic_cases_tb;
 
     string name;
 
+    // first code after CAL_DONE
+    // CAL_DONE must rise no earlier than the edge that writes the last LUT place and within two edges
+    // of it, and the code taken on the edge after CAL_DONE must already convert through the new
+    // order. Counts in falling order give an order far from the natural one.
+    int lut_write_edge = -1;
+    int edge_count = 0;
+
+    always @(posedge CLK) edge_count++;
+    always @(posedge dut.lut_clk) if (dut.lut_we === 1'b1) lut_write_edge = edge_count;
+
+    task automatic case_done_order();
+        int done_edge;
+        logic [13:0] first;
+        logic [7:0][13:0] lut;
+
+        m_expect = 4;
+        for (int k = 1; k < 14; k++) port_write(k, 56 - k);
+        port_write(14, 4);
+        start_run(1, -1);
+        while (CAL_DONE !== 1'b1 && CAL_ERR !== 1'b1) begin
+            @(posedge CLK);
+            #1;
+        end
+        if (CAL_DONE !== 1'b1) fail("no CAL_DONE");
+        done_edge = edge_count;
+        if (lut_write_edge < 0) fail("no LUT write seen");
+        else if (done_edge < lut_write_edge || done_edge > lut_write_edge + 2)
+            fail($sformatf("CAL_DONE on edge %0d, the last LUT write on edge %0d", done_edge, lut_write_edge));
+
+        // the code taken on the next edge, against the LUT read back once it is still
+        CODE = 8'h60;
+        @(posedge CLK);
+        #1 first = D[13:0];
+        CODE = 8'd0;
+        repeat (2) @(posedge CLK);
+        #1;
+        read_masks(lut);
+        if (first !== lut[3]) fail($sformatf("first code after CAL_DONE gave %04h, the LUT holds %04h", first, lut[3]));
+        if (lut[3] === nat[3]) fail("the LUT still holds the natural order");
+        print_counts_masks("done_order");
+        $display("done_order_fail = %0d", window_errors + failures);
+    endtask
+
+    // CAL_START held high through a reset
+    // The synchroniser resets to the asserted level, so no run may start; a new edge after it must.
+    task automatic case_start_held();
+        int result, cycles, active;
+
+        CAL_N = 4'd2;
+        CAL_START = 1'b1;
+        repeat (5) @(posedge CLK);
+        #1 RST_N = 1'b0;
+        repeat (3) @(posedge CLK);
+        #1 RST_N = 1'b1;
+        active = 0;
+        for (int c = 0; c < 400; c++) begin
+            @(posedge CLK);
+            #1;
+            if (OSCEN === 1'b1 || MUXEN !== 14'd0 || CAL_DONE === 1'b1 || CAL_ERR === 1'b1) active++;
+        end
+        if (active != 0) fail($sformatf("a run after a reset with CAL_START held high (%0d cycles active)", active));
+        CAL_START = 1'b0;
+        repeat (4) @(posedge CLK);
+        #1;
+        m_expect = 4;
+        for (int k = 2; k < 14; k++) port_write(k, 50);
+        port_write(14, 4);
+        calibrate(2, -1, result, cycles);
+        if (result != 1) fail("no CAL_DONE from the first CAL_START edge after the reset");
+        $display("start_held_err = %0d", window_errors + failures);
+    endtask
+
+    // equal counts in cells of both orders
+    // Equal counts sit in cells whose indices and write order differ, so that the tie rules (lower
+    // cell first in stage 1, lower stage-1 rank in stages 2 and 3) decide the order.
+    task automatic case_ties();
+        int result, cycles;
+        int tied [1:13] = '{50, 50, 53, 48, 52, 49, 51, 48, 49, 52, 51, 47, 50};
+
+        m_expect = 4;
+        for (int k = 13; k >= 1; k--) if (k % 2 == 1) port_write(k, tied[k]);
+        for (int k = 1; k < 14; k++) if (k % 2 == 0) port_write(k, tied[k]);
+        port_write(14, 4);
+        calibrate(1, -1, result, cycles);
+        if (result != 1) fail("ties A: no CAL_DONE");
+        print_counts_masks("ties_a");
+
+        // each count moved to the mirror cell
+        for (int k = 1; k < 14; k++) port_write(14 - k, tied[k]);
+        calibrate(1, -1, result, cycles);
+        if (result != 1) fail("ties B: no CAL_DONE");
+        print_counts_masks("ties_b");
+        $display("ties_fail = %0d", window_errors + failures);
+    endtask
+
     initial begin
         for (int k = 0; k < 8; k++) nat[k] = 14'((1 << (2 * k)) - 1);
         set_ring(24.868, 0);
@@ -481,6 +576,9 @@ module logic_cases_tb;
         else if (name == "idle_write") case_idle_write();
         else if (name == "gate_off")   case_gate_off();
         else if (name == "windows")    case_windows();
+        else if (name == "done_order") case_done_order();
+        else if (name == "start_held") case_start_held();
+        else if (name == "ties")       case_ties();
         else                           refuse($sformatf("unknown case %s", name));
         $finish;
     end

@@ -55,9 +55,9 @@ Where the design departs from the plan, the departure is in the last section.
      - CAL_START re-triggered; outputs undefined after an error; a stuck mux or aliasing ring gave a wrong
        order silently.
      - Synchronised, edge-taken CAL_START; every exit through IDLE; CAL_ERR for each error kind.
-     - ``tests/test_rtl.py`` runs error cases in Icarus. The `logic` bench runs the reset case (rows
-       ``logic_reset``, ``logic_reset_values``); its self-checking part around the model, with one case per
-       error kind, is not built yet (listed).
+     - The `logic` bench around the model runs one case per error kind, a CAL_START inside a run and a
+       reset inside a run, checking the outputs after each (row ``logic_bench``), and the reset case
+       (rows ``logic_reset``, ``logic_reset_values``); ``tests/test_rtl.py`` runs the error cases too.
    * - R7
      - minor
      - Duplicate counts and equal pair sums with no tie rule: logic and reference could disagree.
@@ -113,7 +113,8 @@ Where the design departs from the plan, the departure is in the last section.
      - minor
      - Row 5's ratio depends on the count window, and nothing fixed it.
      - N_TARGET = 850 for inl, model and logic benches; 50 only in `top`.
-     - `inl` prints ``n_target``; the model bench is not built yet (listed).
+     - `inl` and `model` run at N_TARGET = 850 and `inl` prints ``n_target``; the `logic` bench's full case
+       runs at 850.
    * - C1
      - serious
      - No bench sees the drawn array's ground and source-wire resistance: binary units 2 mV above the half
@@ -234,7 +235,9 @@ and the plan was changed with it (L1 to L14, then F1 to F5 on the changed plan).
    * - L14
      - minor
      - The circuit and logic faults were not built.
-     - ``fault_circuit`` (mux switches at minimum length, caught by ``mux_drop``) and ``fault_logic``.
+     - ``fault_circuit`` (mux switches at minimum length, caught by ``mux_drop``), ``fault_circuit_model``
+       (a binary cell's cascode gate on VBN, caught by ``cal_gain``) and ``fault_logic`` (stage 1 keys a
+       count with its cell index not inverted, caught by ``tie_order``).
      - `signoff run` faults.
    * - F1
      - serious
@@ -265,6 +268,92 @@ and the plan was changed with it (L1 to L14, then F1 to F5 on the changed plan).
      - The array is extracted with resistance; a capacitance-only fallback is a project row.
      - `unit_array` configuration (pex with ``parasitics = "rc"``); pending row ``array_rc_in_core``.
 
+Review of the signed-off design and of the lean logic
+-----------------------------------------------------
+
+A review of the signed-off design (up to efae98d) and of the plan's changes T1 to T5 added E1 to E6
+and P1 to P6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - E1
+     - moderate
+     - CAL_DONE rose on the edge that raised the LUT write, so the first code after it used the old order.
+     - CAL_DONE rises on the edge that writes the last LUT place, with ``run`` falling on it, so the gate
+       is open until then.
+     - Row ``done_order`` (0): the code taken on the edge after CAL_DONE against the LUT, and CAL_DONE
+       within two edges of the last LUT write. With CAL_DONE one edge earlier it fails (``done_order_err``
+       1, on a copy).
+   * - E2
+     - minor
+     - The CAL_START synchroniser reset to 000, so a CAL_START held high through a reset started a run.
+     - The synchroniser resets to 111.
+     - Row ``start_held`` (0). With the reset value 000 it fails (``start_held_err`` 1, on a copy).
+   * - E3
+     - minor
+     - This table called the flow, the model bench and the self-checking logic bench not built; a comment
+       in ``flow/power.tcl`` described inputs it did not set.
+     - Cells R6, R16, L14 and the departures rewritten to the benches and rows that cover them; the
+       comment corrected.
+     - This table; ``flow/power.tcl``.
+   * - E4
+     - minor
+     - ``inl_result.txt`` wrote the binary cells from IOUTP alone inside a common-mode tail.
+     - Binary cells from the natural sweep's differential output.
+     - ``tests/test_inl_bench.py`` (a sweep with a common-mode tail at the binary codes).
+   * - E5
+     - serious
+     - The logic was 1,901 flip-flops and 0.235 mm^2 for a sort that runs once a calibration.
+     - One sequential datapath (T1): one divider, one ALU, latch files, the sort as a program.
+     - The `flow` bench prints ``flip_flops``, ``latches``, ``clock_gates`` and ``cell_area_um2``; project
+       rows ``logic_flip_flops`` and ``logic_area``.
+   * - E6
+     - serious
+     - One CI run cost 459 CPU-minutes, about four hours on 2 cores.
+     - The measured cuts of T4 (the plan's table), each measured before and after.
+     - ``.ci/run`` under ``time``; the README's CPU table; pending row ``ci_time`` while the aim is missed.
+   * - P1
+     - serious
+     - The storage that T1 lists is about 640 bits, so 800 flip-flops could not hold it.
+     - Budget of 1,000 flip-flops and 100,000 um^2.
+     - As E5.
+   * - P2
+     - serious
+     - A sort of about 1,000 cycles would make `top` about 4.9 us.
+     - Stage 1 ranks each count as it is stored, in the background; the program after the last current is
+       63 cycles.
+     - `top` starts its ramp where it did; ``tests/test_top_post.py`` runs the logic alone on top's
+       sequence at the ring's slowest and fastest and needs CAL_DONE at least 8 cycles before the ramp.
+   * - P3
+     - serious
+     - The CPU aim of 200 minutes was not credible.
+     - Hard bound at 459 (this issue: 400) CPU-minutes and 60 minutes on 8 cores, aim 250, cuts counted
+       once measured.
+     - As E6.
+   * - P4
+     - serious
+     - With T2, CAL_DONE could wait for a clock edge that the closed gate never gives.
+     - ``run`` falls on the edge that raises CAL_DONE, so the gate is open up to it.
+     - Rows ``done_order`` (CAL_DONE within two edges of the LUT write) and ``gate_off``.
+   * - P5
+     - serious
+     - The wires between drawn blocks are in no netlist.
+     - Left to the drawing of the rest of the core.
+     - Not yet covered: the switch array, bias and ring are not drawn (pending rows ``switch_array``,
+       ``bias_layout``, ``ring_osc_layout``).
+   * - P6
+     - minor
+     - A sort on counts alone breaks the tie rule of R7.
+     - Stage 1 compares {count, ~cell}.
+     - Row ``tie_order`` (0); the planted ``fault_logic`` drops the inversion and is caught by it.
+
 Measuring headroom at ss_hot
 ----------------------------
 
@@ -288,13 +377,19 @@ Departures from the plan
   no clock edge a code. It adds a hold path: D must stay still until the rising edge closes the latch, and
   the logic launches new D on that same edge, so the margin is the logic's clock-to-output and the kit
   buffer's delay less the clock skew between logic and drivers. The flow's constraints must hold it with
-  a hold check on D against the rising edge (the flow is not built yet; it stands in the pending list).
+  a hold check on D against the rising edge, which the flow's SDC makes (row ``flow_hold``).
 - The `inl` sweep is a transient with the clock held low, each code held 6 ns (each cell alone 30 ns), not a DC sweep: the kit's
   rppd model stops a DC sweep of the core from converging point to point (``doc/failures.rst``).
 - `rtl/bp_cosim.sv` has two input ports (32 and 11 bits) and two output ports (32 and 29 bits), not one
   of each: ngspice's Icarus interface passes at most 32 bits a port. The deck's node lists still read as
   one input and one output vector, most significant bit first.
-- The divider takes two quotient bits a cycle, 12 cycles a current, not "about 23" (``doc/failures.rst``).
+- The divider takes two quotient bits a cycle and starts past the quotient's leading zeros, 8 to 13
+  cycles a current, not "about 23" (``doc/failures.rst``).
+- The count file, the current file and the LUT are latch files, each entry behind a clock gate of its
+  own, not flip-flops. The LUT holds each half cell's place in the order (three bits a cell) rather
+  than the masks of entries 1 to 6; D is the same.
+- A sort writes over seven current-file entries and leaves them to be divided again in the background
+  rather than subtracting them back (see the logic notes).
 - `top` writes M with its 12 counts, as a user restoring saved counts would (C2), so its run has no probe;
   the probe is exercised by the `osc` bench's emulation and by the logic's tests.
 - The settling wait before a count is 12 cycles (48 ns), not 32: the `osc` bench shows the mux and ring

@@ -326,3 +326,53 @@ on three.
 
 *Fix:* ``getconf _NPROCESSORS_ONLN`` in ``flow/run.sh``. In the CI run of b1c7ab9 the route ran on 8
 threads (pin access 1:33 of CPU in 19 s).
+
+The lean logic over its area budget
+-----------------------------------
+*Seen:* the logic must stay within 1,000 flip-flops and 100,000 um^2 of cells after the stock flow's
+synthesis, with every path within a period at the slow corner. Four attempts, each synthesised with
+``flow/config.mk`` (``make ... synth``):
+
+1. One sequential datapath on flip-flop files (a divider, an adder and a comparator, sums kept in place
+   and subtracted back): 1,108 flip-flops, 171,842 um^2. The files' read multiplexers and the enable
+   multiplexer on every bit made up most of the logic.
+2. Count and current files as latch files with a clock gate per entry, one ALU for adds and compares:
+   578 flip-flops and 504 latches, 107,466 um^2 (hierarchical synthesis).
+3. The sort's restoring subtractions dropped (the overwritten entries divided again in the background),
+   the LUT as a latch file, the window's count sum and a copy of ``periods - 1`` unregistered, and the
+   area-oriented mapping: 554 flip-flops, 101,584 um^2, but setup missed by 0.79 ns after the clock tree.
+4. Timing closed at synthesis by a register after the program's decode, one-hot file selects, a
+   compare's zero from operand equality, stage 1 moving its cell in one step, and a two-cycle path
+   for latch-file reads that the program never makes in the cycle after a write: 611 flip-flops,
+   546 latches, 106,709 um^2.
+
+*Cause:* the storage that the sort needs (14 counts, 14 currents of 25 bits, the permutation and the
+LUT, about 600 bits) with its read ports takes about 44,000 um^2 on its own (a latch-file skeleton
+with only the minimum ports, synthesised alone), and the window counter, the divider and the
+sequencer about 35,000 more. Closing 4 ns at the slow corner then costs registers and one-hot selects
+that the area mapping alone does not give back.
+
+*Fix:* none within the budget. The flip-flop bound is met; the area stays listed (pending row
+``logic_area``) with its best figure.
+
+A count taken as it was stored stayed unranked
+----------------------------------------------
+*Seen:* in the `logic` bench's f2 case a lone idle write was not divided within 14 cycles, and the clock
+gate stayed open: stage 1 ranked the written cell twice.
+
+*Cause:* stage 1 cleared the cell's flag and set it from the write in the same assignment, with the write
+last.
+
+*Fix:* the flag is cleared after the write is merged in (``rtl/bp_sort3s.sv``).
+
+A latch file read through its open latch
+-----------------------------------------
+*Seen:* after the clock tree, paths from the current file's latches into the ALU missed setup by about
+0.8 ns at the slow corner.
+
+*Cause:* the latches open on the edge that registers their data, so a read in the next cycle starts
+about 1.1 ns late, the time the data takes to pass the open latch.
+
+*Fix:* the sort program reads no entry in the cycle after writing it, and stage 1 drops every compare of
+a count stored at the edge before; the SDC gives those paths two cycles, and
+``benches/file_reads.svh`` fails any run of the logic benches that reads an entry early.

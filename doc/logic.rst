@@ -3,29 +3,34 @@ Bucket-Pair logic
 
 The logic measures the fourteen half cells through the ring oscillator, sorts them with the
 three-stage current-source sort (3S-CS), and writes the switching order into the LUT that decodes
-the three MSBs. It is synthesisable SystemVerilog in ``rtl/``, one block a file, with the kit's
-``sg13g2_lgcp_1`` as its two clock gates.
+the three MSBs. It is synthesisable SystemVerilog in ``rtl/``, one block a file. The sort runs once a
+calibration, after fourteen windows of about 1.9 us, so it has no parallel hardware: one divider, one
+adder and the files, under a sequencer.
 
 ============ ============= ==================================================================
 instance     module        function
 ============ ============= ==================================================================
-``u_cal``    ``bp_cal``    calibration sequence, count file, count port, CAL_START synchroniser
-``u_meas``   ``bp_meas``   OSC synchronisers and window counters, the probe's M (``u_mdiv``)
-``u_sort``   ``bp_sort3s`` cell currents (``u_div``) and the three sort stages
-``u_lut``    ``bp_lut``    LUT and the CODE to D register
+``u_cal``    ``bp_cal``    calibration sequence, count file (``u_counts``), count port, CAL_START synchroniser
+``u_meas``   ``bp_meas``   OSC synchronisers and window counters
+``u_sort``   ``bp_sort3s`` current file (``u_cur``), divider (``u_div``), stage 1, the sort program
+``u_lut``    ``bp_lut``    LUT (``u_places``) and the CODE to D register
 ``u_cg_cal`` sg13g2_lgcp_1 clock gate of the calibration registers
 ``u_cg_lut`` sg13g2_lgcp_1 clock gate of the LUT
 ============ ============= ==================================================================
 
 Everything launches on the rising CLK edge, except the falling-edge half of ``bp_meas``. RST_N clears
-every flop at once and is released through a two-flop synchroniser. Both dividers are ``bp_div``, a
-radix-4 restoring divider that takes two quotient bits a cycle.
+every flop and latch at once and is released through a two-flop synchroniser.
+
+The count file, the current file and the LUT are ``bp_file`` blocks: fourteen entries of latches
+(sg13g2_dlhrq_1), each entry written through a clock gate of its own, with the write data registered
+on the edge that ends the write cycle. A latch is about half a flip-flop's area, and the gate per
+entry replaces a multiplexer per bit. A write is seen from the next cycle on, as with flip-flops.
 
 Clocks and gating
 -----------------
 
-Almost all of the logic's flip-flops are idle in conversion, and clocked at 250 MHz they would draw more
-than the whole supply budget. We therefore run only these on the free clock:
+Almost all of the logic's registers are idle in conversion. We therefore run only these on the free
+clock:
 
 - the reset synchroniser and the CAL_START synchroniser and edge detector,
 - CNT_RDATA,
@@ -39,19 +44,23 @@ cycle after:
 - a run (``run``),
 - a count-port write (CNT_WE),
 - a CAL_START edge,
-- a count written at the last edge (``cnt_new``),
-- a stale current, or a division under way (``stale_any``).
+- a count stored at the last edge (``new_v``),
+- a stale current, an unranked count, or a division for either under way (``stale_any``).
 
-The cycle after is needed because several flags are registered one cycle after their cause. A lone
-idle write sets ``cnt_new`` at the write's edge, and ``lut_we`` and ``sort_abort`` are pulses raised on
-the edge that clears ``run``. Without it they would stay frozen high. The LUT has its own gate,
-``u_cg_lut``, open for the cycle of ``lut_we`` and the one after. Two cycles after CAL_DONE or CAL_ERR
-both enables are low, and in conversion only the free-running flops and the CODE to D path are clocked.
+The cycle after is needed because some flags are registered one cycle after their cause. The LUT has its
+own gate, ``u_cg_lut``, open for the cycles of ``lut_we`` and the one after. Two cycles after CAL_DONE or
+CAL_ERR both enables are low, and in conversion only the free-running flops and the CODE to D path are
+clocked. The entries of the files have their own gates behind these two.
 
-The gates are instantiated from the kit's Verilog, so Icarus and the flow see the same cell. Every
-Icarus build of ``bp_top`` takes ``sg13g2_udp.v`` and ``sg13g2_stdcell.v`` from the PDK as library
-files (``iverilog -l``), through ``measure.rtl_sort.logic_sources()``. Icarus warns once for every
-specify block of the kit's Verilog, which it ignores.
+A sort writes sums over some entries of the current file and leaves them dirty. Dividing them again
+does not hold the clock open: it goes on whenever the clock runs for something else, in the next run at
+the latest, and the next sort waits for it. A count stored meanwhile takes the divider from a dirty
+entry at once.
+
+The gates and latches are instantiated from the kit's Verilog, so Icarus and the flow see the same
+cells. Every Icarus build of ``bp_top`` takes ``sg13g2_udp.v`` and ``sg13g2_stdcell.v`` from the PDK as
+library files (``iverilog -l``), through ``measure.rtl_sort.logic_sources()``. Icarus warns once for
+every specify block of the kit's Verilog, which it ignores.
 
 Ports
 -----
@@ -91,12 +100,15 @@ CNT_ADDR  bits  entry
 15        11    reads 0, writes are ignored
 ========= ===== ===================================================================================
 
-Every count that is written or measured marks its current stale. A background divider computes
-``i = floor(2^22 / c)`` for the lowest stale count and keeps the result only if the count did not
-change meanwhile. A count written at one edge is loaded into the divider at the next, and its current is
-in the file 14 cycles after the write (``idle_write_cycles`` of the ``idle_write`` case). Back to back,
-the divider keeps a current every 13 cycles (``div_cycles`` of ``benches/sort3s_run.sv``, 183 for all
-fourteen). Writes may therefore come on successive clocks.
+Every count that is written or measured marks its current stale and its rank out of date. In the
+background the divider computes ``i = floor(2^22 / c)`` for the lowest stale count, and stage 1 ranks the
+lowest unranked count (see the sort); each keeps its result only if the count did not change meanwhile.
+The divider starts past the quotient's leading zero bits, so a current takes 1 + (24 - L) / 2 cycles for
+a count of L bits, rounded up: 8 cycles at 850, 10 at 50, 13 at 1. A count written at one edge goes into
+the divider at once when nothing waits, and its current is in the file 9 to 14 cycles after the write
+(``idle_write_cycles`` of the ``idle_write`` case for counts 850, 1, 2047 and 52). Fourteen counts written
+on successive clocks are divided and ranked within 161 to 239 cycles (``div_cycles`` of
+``benches/sort3s_run.sv``).
 
 Calibration sequence
 --------------------
@@ -110,9 +122,11 @@ one cycle later, from registers. A full run (CAL_N = 14) goes as follows:
   OSCEN rise together. After WAIT = 12 cycles (48 ns) the window is armed.
 - The window drops one OSC period, then counts CLK edges over M periods on both CLK edges, so the
   count is in half reference periods (2 ns). The count is stored and the next cell follows.
-- After the last cell DIS, MUXEN and OSCEN fall and the sort starts. Once stage 1 has finished, the
-  fourteen counts are checked against its median while the sort goes on.
-- When the sort ends and no check failed, the LUT is written and CAL_DONE rises on the same edge.
+- After the last cell DIS, MUXEN and OSCEN fall. The sort starts once every current is divided and every
+  count ranked, and checks the counts against the median on the way.
+- When no check failed, the sort writes the LUT. CAL_DONE rises on the edge that writes the last LUT
+  place, so the first code taken after CAL_DONE converts through the new order. The gate stays open
+  through it because ``run`` falls on the same edge.
 
 While a run lasts, D is held at 0, so every cell that is not being measured steers to IOUTN. Every
 exit (done, error or reset) passes through IDLE with DIS, MUXEN and OSCEN low.
@@ -132,10 +146,11 @@ latency is the same at both ends, so it cancels. ``measure/counts.py`` computes 
 the analog edge times.
 
 The falling domain's state, count and OSC events are taken into rising-edge flops at the next rising
-edge, and the sum of the two counts, its overflow and zero flags and ``done`` are registered once more
-before bp_cal sees them. The hand-over adds two cycles to each window's end and does not change the
-edges counted. The other way, the falling domain takes ``arm`` and ``periods - 1`` into its own flops.
-Only flops cross between the two domains, so no path has logic in half a period.
+edge, and the overflow and zero flags and ``done`` are registered once more before bp_cal sees them. The
+sum of the two counts needs no register of its own, because both are still once ``done`` is set. The
+hand-over adds two cycles to each window's end and does not change the edges counted. The other way,
+the falling domain takes ``arm`` and ``periods - 1`` into its own flops. ``periods`` is still for the
+whole run, so its decrement is the only logic in that half period.
 
 Each domain saturates at 2047. ``tmo`` is set after 256 rising edges without an OSC rise in a
 domain that has not finished. ``count``, ``ovf`` and ``done`` hold until ``arm`` falls.
@@ -143,48 +158,65 @@ domain that has not finished. ``count``, ``ovf`` and ``done`` hold until ``arm``
 Sort and LUT
 ------------
 
-``bp_sort3s`` follows the reference in ``measure/sort3s.py``, with the same tie rules.
+``bp_sort3s`` follows the reference in ``measure/sort3s.py``, with the same tie rules. One ALU does every
+add, subtract and compare of the sort: 28 bits in two halves, the low half and its carry in one cycle
+and the high half in the next, each half reading its operands itself. A compare is a subtraction whose
+sign and zero are registered. The ALU takes one op a cycle.
 
-===== ========================================================================= ========================================
-stage operation                                                                 ties
-===== ========================================================================= ========================================
-1     odd-even transposition of the counts in 14 cycles, then the median's sum  equal counts, lower cell index first
-      (7th and 8th counts) registered, with rank j paired with rank 13 - j
-2     pair sums of the currents in a pipeline, one pair a cycle, then seven     equal sums, lower stage-1 rank first
-      transposition phases, with group m made of stage-2 ranks m and 6 - m and
-      rank 3 left as the single pair S
-3     group sums ranked G1 <= G2 <= G3 and placed in the order G1, G3, S, G2,   equal sums, the group holding the lower
-      the smaller pair of a group first when r = 7 * (sum placed) - k * (sum    stage-1 rank first
-      of all seven) > 0 before it
-===== ========================================================================= ========================================
+===== ============================================================================= ========================================
+stage operation                                                                     ties
+===== ============================================================================= ========================================
+1     in the background, each stored count moved into ``perm`` before the first     equal counts, lower cell index first
+      ranked cell whose key it exceeds, one position a cycle; key {count, ~cell}
+2     pair j holds the cells at positions j and 13 - j; its sum is written over     equal sums, lower stage-1 rank first
+      the larger current, and all 21 compares of the seven sums give each pair's
+      rank; group m holds the pairs of ranks m and 6 - m, rank 3 is the single S
+3     group sums written over the smaller pair's sum and ranked G1 <= G2 <= G3;     equal sums, the group holding the lower
+      order G1, G3, S, G2, the smaller pair of a group first when r = 7 * (sum      stage-1 rank first
+      placed) - k * (sum of all seven) > 0 before it, tested as 8g > 2T + g
+===== ============================================================================= ========================================
 
-Stages 2 and 3 wait until no current is stale. Every add and compare wider than 13 bits in them is
-split over two cycles. The low half and its carry, or each half's verdict, is registered first while
-the operands hold still, and the high half follows. Each transposition phase of stage 2 registers its
-swaps in one cycle and makes them in the next, and the pair sums go through a four-stage pipeline (cell,
-current, low half, high half). The sort runs once a calibration, so the extra cycles cost nothing that
-matters. With fresh currents a sort takes 52 cycles from start to done, whatever the counts
-(``sort_cycles`` of ``benches/sort3s_run.sv``). Because
-every count from 1 to 2047 gives a distinct current, stage 1 can rank counts instead of currents.
+Stage 1 passes over the cell's own entry and over cells not yet ranked themselves, so the ranked cells
+stay in order whatever is written meanwhile, and ``perm`` is in order once no count is unranked.
+Because every count from 1 to 2047 gives a distinct current, stage 1 can rank counts instead of
+currents.
 
-LUT entry k (k = 0 to 7) is the mask of the cells of the first k pairs, bit n for half cell n.
-Entry 0 is always 0 and is not stored. Reset loads the natural order (0,1), (2,3) ... (12,13). D
-takes ``{CODE[4:0], LUT[CODE[7:5]]}`` at each rising edge, and 0 during a run.
+The sort program is a table of ops on the program counter: the seven pair sums, the 21 compares of
+stage 2, the check, the group sums and their three compares, the total, the
+two signs of r, and the seven LUT places. Each op is decoded, registered, and its cells looked up
+through ``perm`` before its low half, so a result can be read four cycles after its op is decoded and a
+compare's verdict acts four cycles after it; the table places each op no earlier. With fresh currents
+a sort takes 65 cycles from start to done, whatever the counts (``sort_cycles`` of
+``benches/sort3s_run.sv``).
+
+The median check reads only four counts: with ``perm`` in order, every count lies between the largest
+and the smallest, so ``|c - median| <= median / 5`` for all fourteen is ``5 cmax <= 3 med2`` and
+``5 cmin >= 2 med2``, with med2 the sum of the 7th and 8th counts. A zero count fails as well.
+
+The LUT holds each half cell's place in the switching order, three bits a cell, and half cell n is on
+when its place is below CODE[7:5]. The sort writes the two cells of one place a cycle. The latches reset
+to 0, so a flag keeps the natural order (0,1), (2,3) ... (12,13) until the first sort writes its
+places. D takes ``{CODE[4:0], cells on}`` at each rising edge, and 0 during a run.
 
 Timing
 ------
 
 Every path must fit one 4 ns period at the kit's slow library (1.08 V, 125 C) with a 5 % derate and
-room for wires. The flow's setup slack (row ``flow_setup``) judges it. These are the paths that were
-longer, and how they were cut:
+room for wires. The flow's setup slack (row ``flow_setup``) judges it. The paths that were longer, and
+how they were cut:
 
-- The median check compares 5c with 2 * med2 and 3 * med2, which is ``|c - median| <= median / 5``
-  exactly. The bounds are registered when stage 1 ends, and each count is picked, multiplied and
-  compared in three cycles, one count a cycle. The verdict is registered before it reaches the run's
-  enables.
-- The pair sums, the group sums, the total and 7 * each group sum are split as described above.
+- Each ALU half adds at most 15 bits, from operands picked by one-hot selects, so no select fans out
+  through a tree of buffers.
+- A compare's zero is the equality of its operands, registered by halves, not a detection on the sum.
+- The program's decode is registered before the rank and position lookups.
+- Stage 1 moves its cell in one step at the end of the scan instead of taking it out as it picks it.
+- A read through a latch file borrows the time its data takes to reach the open latch. The sort
+  program reads no current-file entry in the cycle after it writes it, and stage 1 drops every compare
+  of a count stored at the edge before, so the SDC gives paths from the current file, and from the count
+  file into the ALU, two cycles. Both logic benches and ``benches/sort3s_run.sv`` include
+  ``benches/file_reads.svh``, which fails a run on any such read.
 - ``bp_div`` forms t - d, t - 2d and t - 3d at once and keeps the largest that does not borrow, with 3d
-  registered in its first cycle, which takes one quotient bit alone.
+  registered in its first cycle.
 - The falling-edge window state reaches the rising domain through registers (see the window).
 - A port write of M on the start edge goes into the run's registers first, and the zero test is made
   from them a cycle later, so no port input reaches the run's enables within a cycle.
@@ -209,7 +241,7 @@ An error sets CAL_ERR, ends the run through IDLE and leaves the LUT as it was.
    * - a count past 2047, or a count of 0
      - when the window ends
    * - a count c with 5c < 2 * (c7 + c8) or 5c > 3 * (c7 + c8), c7 and c8 the 7th and 8th smallest
-     - in the check after stage 1 (exactly ``|c - median| > median / 5``)
+     - by the sort, before it writes the LUT (exactly ``|c - median| > median / 5``)
 
 A full run that fails after its probe has stored a new M also clears M, so no later partial run can
 mix windows over two values of M.
@@ -227,13 +259,6 @@ for a stored M and for the run's windows.
 
 Kept counts are valid only at the supply and temperature at which they were taken. After either
 has moved, a full calibration (CAL_N = 14) is needed.
-
-Sequencing hazard
------------------
-
-``s1_done`` stays high after a sort and falls one edge after the next start, when the sort takes
-it. bp_cal enters C_SORT1 on the edge that raises ``sort_start``. It therefore waits for
-``s1_done && !sort_start``, or it would take the bounds of the check from the sort before.
 
 Co-simulation wrapper
 ---------------------
@@ -255,8 +280,9 @@ Verification
 
 Two command benches judge the logic in Icarus, each row at one corner because no analog corner bears
 on it. Both testbenches take the ports, the count-port tasks, the run start and the window monitor's
-frame from ``benches/bp_ports.svh``. Where a case writes M with CAL_START, the start task
-also checks that the write lands on the edge that takes the start (case l5).
+frame from ``benches/bp_ports.svh``, which also includes ``benches/file_reads.svh``: any read of a
+current-file entry in the cycle after it is written fails the run. Where a case writes M with
+CAL_START, the start task also checks that the write lands on the edge that takes the start (case l5).
 
 The `logic` bench (``benches/logic.py``, ``benches/logic_tb.sv``) runs ``bp_top`` around the
 real-number model ``model/bp_dac_model.sv``, with the parameters of ``tests/cases/logic_model.txt``
@@ -311,6 +337,15 @@ idle_write     ``logic_cases.idle_write_err``      cnt_idle_write    four lone i
                                                                      divided within 14 cycles, the gate closed after it
 gate_off       ``logic_cases.gate_off_err``        gate_off          both enables low two cycles after CAL_DONE and
                                                                      CAL_ERR, and no gated edge in conversion
+done_order     ``logic_cases.done_order_err``      done_order        counts in falling order and a partial run: CAL_DONE
+                                                                     within two edges of the last LUT write and not
+                                                                     before it, the code taken on the next edge against
+                                                                     the LUT read back, the LUT against the reference
+start_held     ``logic_cases.start_held_err``      start_held        CAL_START held high through a reset: no run for 400
+                                                                     cycles, then a run on its next edge
+ties           ``logic_cases.tie_order_err``       tie_order         equal counts in cells of both orders, written in
+                                                                     two orders and then mirrored, each LUT against the
+                                                                     reference
 errors         none                                none              each error kind, the median's bounds at 20 % and
                                                                      22 %, a CAL_START and a port write inside a run
                                                                      (``tests/test_rtl.py``)
@@ -318,10 +353,9 @@ windows        none                                none              each window
                                                                      from the same edges (``tests/test_rtl.py``)
 ============== =================================== ================= ====================================================
 
-``tests/faults/fault_logic.patch`` plants the stale ``s1_done`` back into bp_cal. With the bounds
-registered, the slip takes the previous run's median, so the resort case holds a run whose counts are
-30 % above the last run's, and row cal_resort catches it (``resort_err`` = 1 with the patch applied,
-``python3 benches/logic_cases.py`` on a copy, 23 December 2026).
+``tests/faults/fault_logic.patch`` keys stage 1's counts with the cell index as it is, not inverted, so
+of two equal counts the higher cell is ranked first. Row tie_order catches it (``tie_order_err`` = 12
+with the patch applied, ``python3 benches/logic_cases.py`` on a copy); row done_order sees it too.
 
 Results of ``signoff sim signoff/bucket_pair.toml logic_cases`` and
 ``signoff sim signoff/bucket_pair.toml logic`` on this RTL (23 December 2026):

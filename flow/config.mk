@@ -9,6 +9,10 @@ export VERILOG_FILES   = $(filter-out %/bp_cosim.sv,$(sort $(wildcard $(BP_ROOT)
 export SDC_FILE        = $(BP_ROOT)/flow/bp_top.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 4000
 
+# The logic's cell area is budgeted, and its paths close with room at the slow corner, so synthesis
+# maps for area.
+export ABC_AREA = 1
+
 # CORNERS
 # The stock flow repairs one corner unless it is given both. It estimates wires lighter than the
 # flow bench's extraction, 11 % over nominal at the slow corner, so setup is repaired to 0.15 ns.

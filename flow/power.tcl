@@ -15,8 +15,8 @@ if {$::env(BP_STAGE) eq "grt"} {
 }
 
 # ACTIVITY
-# Converting at a held full-scale code: every input still and CAL_START low, so both clock gates are
-# shut and only the clock toggles.
+# Converting with every input held: no input toggles (activity 0; the static level of 0.5 moves only
+# the leakage), and with CAL_START low every clock gate is shut, so only the free clock toggles.
 set gates [get_cells -filter "ref_name == sg13g2_lgcp_1" *]
 if {[llength $gates] == 0} {
     error "power.tcl: no sg13g2_lgcp_1 in the routed logic"

@@ -44,6 +44,37 @@ def electrical_violations(text):
     return sum(1 for line in text.splitlines() if line.rstrip().endswith("(VIOLATED)"))
 
 
+# SYNTHESIS
+CELL_LINE = re.compile(r"^\s*(\d+)\s+\S+\s+(sg13g2_\w+)\s*$")
+AREA_LINE = re.compile(r"Chip area for (?:top )?module '\\?(\w+)': ([0-9.]+)")
+FLIP_FLOP = re.compile(r"sg13g2_s?df\w*_\d+$")
+LATCH = re.compile(r"sg13g2_dl[hl]r?q?_\d+$")
+CLOCK_GATE = re.compile(r"sg13g2_s?lgcp_\d+$")
+
+
+def synthesis_cells(text, top="bp_top"):
+    """{flip_flops, latches, clock_gates, cell_area_um2} of the top module in a flat synthesis
+    statistics report."""
+    found = {"flip_flops": 0, "latches": 0, "clock_gates": 0}
+    cells = 0
+    for line in text.splitlines():
+        match = CELL_LINE.match(line)
+        if not match:
+            continue
+        count, name = int(match.group(1)), match.group(2)
+        cells += count
+        for key, kind in (("flip_flops", FLIP_FLOP), ("latches", LATCH), ("clock_gates", CLOCK_GATE)):
+            if kind.match(name):
+                found[key] += count
+    areas = {name: float(value) for name, value in AREA_LINE.findall(text)}
+    if top not in areas:
+        raise FlowError(f"the synthesis report gives no area for {top}")
+    if cells == 0 or found["flip_flops"] == 0:
+        raise FlowError("the synthesis report lists no cells or no flip-flops")
+    found["cell_area_um2"] = areas[top]
+    return found
+
+
 # TIMING
 def read_checks(text, source):
     """The paths of a `report_checks -format json`, each with its slack in seconds."""

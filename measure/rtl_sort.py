@@ -8,11 +8,11 @@ from pathlib import Path
 from measure import sort3s
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "benches" / "sort3s_run.sv", ROOT / "rtl" / "bp_div.sv",
+SOURCES = [ROOT / "benches" / "sort3s_run.sv", ROOT / "benches" / "file_reads.svh", ROOT / "rtl" / "bp_file.sv", ROOT / "rtl" / "bp_div.sv",
            ROOT / "rtl" / "bp_sort3s.sv", ROOT / "rtl" / "bp_lut.sv"]
 
 # bp_top and its modules, and the kit's Verilog for its clock gates
-LOGIC = ["bp_div", "bp_meas", "bp_sort3s", "bp_lut", "bp_cal", "bp_top"]
+LOGIC = ["bp_file", "bp_div", "bp_meas", "bp_sort3s", "bp_lut", "bp_cal", "bp_top"]
 KIT_VERILOG = ["sg13g2_udp.v", "sg13g2_stdcell.v"]
 PAIR = re.compile(r"\((\d+),(\d+)\)")
 KNOWN = ("order", "masks", "div_cycles", "sort_cycles")
@@ -22,19 +22,24 @@ class RtlError(RuntimeError):
     """The logic's bench did not compile, did not run, or printed something unexpected."""
 
 
-def logic_sources():
-    """iverilog arguments for bp_top: the RTL, then the kit's cells as libraries (-l), so that only
-    the cells bp_top instantiates are elaborated."""
+def kit_libraries():
+    """iverilog arguments that take the kit's cells as libraries (-l), so that only the cells
+    instantiated are elaborated."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
-        raise RtlError("PDK_ROOT is not set: the clock gates come from the kit's Verilog")
+        raise RtlError("PDK_ROOT is not set: the clock gates and latches come from the kit's Verilog")
     kit = Path(pdk) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    args = [str(ROOT / "rtl" / f"{name}.sv") for name in LOGIC]
+    args = []
     for name in KIT_VERILOG:
         if not (kit / name).is_file():
             raise RtlError(f"{kit / name}: missing")
         args += ["-l", str(kit / name)]
     return args
+
+
+def logic_sources():
+    """iverilog arguments for bp_top: the RTL, then the kit's cells as libraries."""
+    return [str(ROOT / "rtl" / f"{name}.sv") for name in LOGIC] + kit_libraries()
 
 
 def compile_bench(workdir):
@@ -48,7 +53,8 @@ def compile_bench(workdir):
     for src in SOURCES:
         if not src.is_file():
             raise RtlError(f"{src}: missing")
-    run = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, SOURCES)],
+    run = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT), "-o", str(vvp),
+                          *[str(src) for src in SOURCES if src.suffix == ".sv"], *kit_libraries()],
                          capture_output=True, text=True)
     if run.returncode != 0 or not vvp.is_file():
         raise RtlError(f"iverilog failed ({run.returncode}):\n{run.stdout}{run.stderr}")

@@ -2,42 +2,37 @@
 `timescale 1ns / 1ps
 
 module bp_lut (
-    input  logic            clk,       // free clock: D register
-    input  logic            lut_clk,   // gated clock: LUT
-    input  logic            rst_n,
-    input  logic            we,
-    input  logic [6:0][3:0] ord_a,
-    input  logic [6:0][3:0] ord_b,
-    input  logic            run,
-    input  logic [7:0]      code,
-    output logic [18:0]     d
+    input  logic        clk,       // free clock: D register
+    input  logic        lut_clk,   // gated clock: LUT
+    input  logic        rst_n,
+    input  logic        we,
+    input  logic [13:0] cells,     // one-hot, the two cells of the place written
+    input  logic [2:0]  place,
+    input  logic        run,
+    input  logic [7:0]  code,
+    output logic [18:0] d
 );
-    logic [7:1][13:0] lut;
-    logic [7:1][13:0] wr;
+    // Each half cell's entry is the place of its pair in the switching order; the cells of the
+    // first k pairs are on for CODE[7:5] = k. The latches reset to 0, so the natural order after
+    // reset is kept as a flag until the first sort writes its places.
+    logic [13:0][2:0] place_of;
+    logic             sorted;
     logic [13:0]      sel;
 
-    // masks of the new order
-    always_comb begin
-        logic [13:0] acc;
-        acc = '0;
-        for (int k = 1; k < 8; k++) begin
-            acc   = acc | (14'd1 << ord_a[k-1]) | (14'd1 << ord_b[k-1]);
-            wr[k] = acc;
-        end
+    bp_file #(.W(3)) u_places (
+        .clk(lut_clk), .rst_n(rst_n), .we(we ? cells : 14'd0),
+        .wdata(place), .q(place_of)
+    );
+
+    always_ff @(posedge lut_clk or negedge rst_n) begin
+        if (!rst_n)  sorted <= 1'b0;
+        else if (we) sorted <= 1'b1;
     end
 
-    // natural order after reset
-    always_ff @(posedge lut_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            for (int k = 1; k < 8; k++) lut[k] <= 14'((1 << (2 * k)) - 1);
-        end else if (we) begin
-            lut <= wr;
-        end
-    end
+    always_comb
+        for (int i = 0; i < 14; i++) sel[i] = ((sorted ? place_of[i] : 3'(i / 2)) < code[7:5]);
 
     // D register, zero during a run
-    assign sel = (code[7:5] == 3'd0) ? 14'd0 : lut[code[7:5]];
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)   d <= '0;
         else if (run) d <= '0;

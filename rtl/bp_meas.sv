@@ -1,4 +1,4 @@
-// Oscillator window counter and the probe's M.
+// Oscillator window counter.
 `timescale 1ns / 1ps
 
 module bp_meas (
@@ -11,11 +11,7 @@ module bp_meas (
     output logic [11:0] count,
     output logic        ovf,
     output logic        zero,
-    output logic        tmo,
-    input  logic [10:0] n_target,
-    input  logic        mcalc,
-    output logic        m_done,
-    output logic [6:0]  m_val
+    output logic        tmo
 );
     typedef enum logic [1:0] {W_DROP, W_START, W_COUNT, W_DONE} wst_t;
 
@@ -26,7 +22,6 @@ module bp_meas (
     wst_t        st_r;
     logic [6:0]  per_r;
     logic [10:0] cnt_r;
-    logic [6:0]  per_last;         // periods - 1
 
     assign ev_r = r2 && !r3 && ar2;   // a rise sampled after the arm edge
 
@@ -34,11 +29,9 @@ module bp_meas (
         if (!rst_n) begin
             r1 <= 1'b0; r2 <= 1'b0; r3 <= 1'b0;
             ar1 <= 1'b0; ar2 <= 1'b0;
-            per_last <= '0;
         end else begin
             r1 <= osc; r2 <= r1; r3 <= r2;
             ar1 <= arm; ar2 <= ar1;
-            per_last <= periods - 1'b1;
         end
     end
 
@@ -64,7 +57,7 @@ module bp_meas (
                     if (cnt_r != 11'h7FF) cnt_r <= cnt_r + 1'b1;
                     if (ev_r) begin
                         per_r <= per_r + 1'b1;
-                        if (per_r == per_last) st_r <= W_DONE;
+                        if (per_r == periods - 1'b1) st_r <= W_DONE;
                     end
                 end
                 default: ;
@@ -73,7 +66,8 @@ module bp_meas (
     end
 
     // FALLING DOMAIN
-    // Only flops cross from the rising domain (arm and periods - 1), so no logic has half a period.
+    // Only arm and periods - 1 cross from the rising domain, each into a flop of its own. periods is
+    // still for the whole run, so its decrement is the only logic in that half period.
     logic        f1, f2, f3;
     logic        af0, af1, af2;    // af0 is the falling domain's arm flop
     logic [6:0]  per_last_f;       // per_last, taken into the falling domain
@@ -93,7 +87,7 @@ module bp_meas (
         end else begin
             f1 <= osc; f2 <= f1; f3 <= f2;
             af0 <= arm; af1 <= af0; af2 <= af1;
-            per_last_f <= per_last;
+            per_last_f <= periods - 1'b1;
             ev_f_q <= ev_f && (st_f != W_DONE);
         end
     end
@@ -128,11 +122,16 @@ module bp_meas (
     end
 
     // HAND-OVER TO THE RISING DOMAIN
-    // The falling domain's state is taken on the next rising edge, and the sum is registered before
-    // bp_cal sees it, so nothing from the falling edge reaches the count file in half a period. The
-    // edges counted are those of the window, so the count does not change, only its latency.
+    // The falling domain's state and count are taken on the next rising edge, so nothing from the
+    // falling edge reaches the count file in half a period. The edges counted are those of the
+    // window, so the count does not change, only its latency.
     logic        f_done, ev_fr;
     logic [10:0] cnt_fr;
+    logic [11:0] sum;
+
+    // Both counts are still once done is set, so the sum needs no register of its own.
+    assign sum   = {1'b0, cnt_r} + {1'b0, cnt_fr};
+    assign count = sum;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -140,7 +139,6 @@ module bp_meas (
             ev_fr  <= 1'b0;
             cnt_fr <= '0;
             done   <= 1'b0;
-            count  <= '0;
             ovf    <= 1'b0;
             zero   <= 1'b0;
         end else if (!arm) begin
@@ -148,7 +146,6 @@ module bp_meas (
             ev_fr  <= 1'b0;
             cnt_fr <= '0;
             done   <= 1'b0;
-            count  <= '0;
             ovf    <= 1'b0;
             zero   <= 1'b0;
         end else begin
@@ -156,8 +153,7 @@ module bp_meas (
             ev_fr  <= ev_f_q;
             cnt_fr <= cnt_f;
             done   <= (st_r == W_DONE) && f_done;
-            count  <= {1'b0, cnt_r} + {1'b0, cnt_fr};
-            ovf    <= ({1'b0, cnt_r} + {1'b0, cnt_fr}) > 12'd2047;
+            ovf    <= sum > 12'd2047;
             zero   <= (cnt_r == 11'd0) && (cnt_fr == 11'd0);
         end
     end
@@ -178,25 +174,6 @@ module bp_meas (
             tmo <= 1'b1;
         end else begin
             idle <= idle + 1'b1;
-        end
-    end
-
-    // M FROM THE PROBE
-    logic [13:0] mq;
-    logic        mdv_done;
-
-    bp_div #(.NW(14), .DW(11)) u_mdiv (
-        .clk(clk), .rst_n(rst_n), .start(mcalc), .num({n_target, 3'b000}), .den(count[10:0]),
-        .busy(), .done(mdv_done), .quo(mq)
-    );
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            m_done <= 1'b0;
-            m_val  <= '0;
-        end else begin
-            m_done <= mdv_done;
-            if (mdv_done) m_val <= (mq == 14'd0) ? 7'd1 : (mq > 14'd127) ? 7'd127 : mq[6:0];
         end
     end
 endmodule

@@ -1,382 +1,686 @@
-// Cell currents and the three-stage current-source sort (3S-CS).
+// Cell currents and the three-stage current-source sort (3S-CS) on one sequential datapath.
 `timescale 1ns / 1ps
 
 module bp_sort3s (
-    input  logic             clk,
-    input  logic             rst_n,
+    input  logic              clk,
+    input  logic              rst_n,
     input  logic [13:0][10:0] counts,
-    input  logic [13:0]       cnt_new,   // count k changed at the last edge: its current is stale
+    input  logic              new_v,       // count new_k stored at the last edge
+    input  logic [3:0]        new_k,
+    input  logic              m_start,     // the probe's M, floor(m_num / m_den)
+    input  logic [13:0]       m_num,
+    input  logic [10:0]       m_den,       // held until m_done
+    output logic              m_done,
+    output logic [6:0]        m_val,
     input  logic              start,
-    input  logic              abort,
-    output logic              s1_done,   // med2 valid; falls one edge after start
-    output logic [11:0]       med2,
-    output logic              busy,
-    output logic              done,
-    output logic [6:0][3:0]   ord_a,
-    output logic [6:0][3:0]   ord_b,
-    output logic              stale_any  // a current is stale or being divided
+    output logic              done,        // the LUT holds the new order
+    output logic              fail,        // a count outside the median's bounds, LUT kept
+    output logic              stale_any,   // a current or a rank out of date, or the divider busy
+    output logic              lut_we,
+    output logic [13:0]       lut_cells,   // the two cells of the place written
+    output logic [2:0]        lut_place
 );
-    localparam logic [22:0] NUM = 23'd1 << 22;
+    function automatic logic [3:0] lowest(input logic [13:0] flags);
+        lowest = 4'd0;
+        for (int k = 13; k >= 0; k--) if (flags[k]) lowest = 4'(k);
+    endfunction
 
-    // CURRENT FILE
-    logic [13:0][22:0] cur;
-    logic [13:0]       stale;
-    logic              dv_run, dv_fresh, dv_done, dv_busy;
-    logic [13:0]       held;      // the count being divided, one-hot
-    logic [22:0]       dv_quo;
-    logic              dv_go;
-    logic [13:0]       pend, first, below;
-    logic [10:0]       den;
+    function automatic logic [13:0] onehot(input logic [3:0] k);
+        onehot = 14'd1 << k;
+    endfunction
 
-    // Keep a quotient only if its count did not change while it was divided.
-    // Otherwise the flag stays set and the count is divided again.
-    logic        dv_keep;
-    assign dv_keep = dv_run && dv_done && dv_fresh && ((cnt_new & held) == 14'd0);
+    // FILES
+    // cur holds the currents 2^22 / c. A sort writes its pair and group sums over the slots of the
+    // larger current of each pair and leaves them dirty; the divider works them out again from their
+    // counts in the background, whenever the clock runs for something else, and the next sort waits
+    // for them.
+    logic [13:0][24:0] cur;
+    logic [13:0]       cur_we, sort_we;
+    logic [24:0]       cur_wdata;
+    logic [13:0]       stale;      // count stored, current not yet divided from it
+    logic [13:0]       dirty;      // current overwritten by a sort
+    logic [13:0]       unranked;   // count not yet ranked into perm
+    logic [13:0][3:0]  perm;       // stage 1: cells by (current, index), smallest current first
+    logic [13:0]       cnt_new;
 
-    // A count written at the last edge is divided at once, before its stale flag is set, and the
-    // next count starts in the cycle that keeps a quotient. The count being divided is left out of
-    // the pick whether or not its quotient is kept, so that the pick does not wait for the keep. The
-    // pick is one-hot and selects its count by AND-OR, which keeps it short.
-    assign pend = (stale | cnt_new) & ~held;
+    assign cnt_new = new_v ? onehot(new_k) : 14'd0;
 
-    always_comb begin
-        below[0] = 1'b0;
-        for (int k = 1; k < 14; k++) below[k] = below[k-1] | pend[k-1];
-        first = pend & ~below;
-        den = '0;
-        for (int k = 0; k < 14; k++) den = den | (counts[k] & {11{first[k]}});
-    end
+    bp_file #(.W(25)) u_cur (.clk(clk), .rst_n(rst_n), .we(cur_we), .wdata(cur_wdata), .q(cur));
 
-    assign dv_go = (!dv_run || dv_done) && (pend != 14'd0);
+    typedef enum logic [0:0] {S1_IDLE, S1_SCAN} s1_state_t;
+    typedef enum logic [1:0] {P_IDLE, P_WAIT, P_RUN} prog_state_t;
 
-    bp_div #(.NW(23), .DW(11)) u_div (
-        .clk(clk), .rst_n(rst_n), .start(dv_go), .num(NUM), .den(den),
-        .busy(dv_busy), .done(dv_done), .quo(dv_quo)
+    prog_state_t p_st;
+    logic        s1_tag;      // changes with each cell, so that no compare left in flight counts for the next
+
+    // operand positions of the program: fixed, pair j's (j, or 13 - j with comp), or of a stage-2 rank
+    localparam logic [1:0] M_FIX = 2'd0, M_PAIR = 2'd1, M_RANK = 2'd2;
+    logic [1:0]  a_mode, b_mode;
+    logic [3:0]  a_val, b_val;
+    logic        a_comp, b_comp;
+    logic [6:0][2:0] rank;    // stage-2 rank of each pair
+    logic [2:0]  r2 [0:6];    // pair of each stage-2 rank, registered from rank
+    logic [2:0]  r2_next [0:6];
+    s1_state_t   s1_st;
+    logic [3:0]  s1_k;        // cell being ranked
+
+    // DIVIDER
+    // One division at a time: the probe's M first, then the lowest stale count, then the lowest
+    // dirty slot, picked while the present division runs. A count stored at the last edge goes
+    // straight in when nothing waits, and takes the divider from a dirty slot, which stays dirty.
+    // No dirty slot is divided while a sort runs. A quotient is kept only if its count did not
+    // change meanwhile.
+    logic        dv_m, dv_fresh, dv_dirty;   // the division is the probe's M, still valid, a dirty slot
+    logic [3:0]  dv_cell;
+    logic        nx_v, nx_dirty;             // the next pick
+    logic [3:0]  nx_cell;
+    logic        m_pend;
+    logic        dv_busy, dv_last, dv_free, keep;
+    logic        go_m, go_cur;
+    logic [3:0]  go_cell;
+    logic [22:0] dv_quo;
+    logic [13:0] dv_held, queue, redo;
+
+    logic real_req, redo_req;
+
+    assign dv_free  = !dv_busy || dv_last || dv_dirty;
+    assign real_req = new_v || (nx_v && !nx_dirty);
+    assign redo_req = nx_v && nx_dirty && (p_st != P_RUN) && (!dv_busy || dv_last);
+    assign go_m     = dv_free && (m_pend || m_start);
+    assign go_cur   = !go_m && (real_req ? dv_free : redo_req);
+    assign go_cell  = (nx_v && !nx_dirty) ? nx_cell : new_v ? new_k : nx_cell;
+    assign keep     = dv_last && !dv_m && dv_fresh && !cnt_new[dv_cell];
+    assign dv_held  = (dv_busy && !dv_m) ? onehot(dv_cell) : 14'd0;
+    assign queue    = (stale | cnt_new) & ~dv_held & ~(go_cur ? onehot(go_cell) : 14'd0);
+    assign redo     = dirty & ~stale & ~dv_held & ~(go_cur ? onehot(go_cell) : 14'd0);
+    assign m_done   = dv_last && dv_m;
+    assign m_val    = (dv_quo == 23'd0) ? 7'd1 : (dv_quo > 23'd127) ? 7'd127 : dv_quo[6:0];
+
+    bp_div u_div (
+        .clk(clk), .rst_n(rst_n), .start(go_m || go_cur), .recip(!go_m), .num(m_num),
+        .den(go_m ? m_den : counts[go_cell]), .busy(dv_busy), .last(dv_last), .quo(dv_quo)
     );
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cur      <= '0;
             stale    <= '0;
-            dv_run   <= 1'b0;
+            dirty    <= '0;
+            dv_m     <= 1'b0;
             dv_fresh <= 1'b0;
-            held     <= '0;
+            dv_dirty <= 1'b0;
+            dv_cell  <= '0;
+            nx_v     <= 1'b0;
+            nx_dirty <= 1'b0;
+            nx_cell  <= '0;
+            m_pend   <= 1'b0;
         end else begin
-            for (int k = 0; k < 14; k++) if (dv_keep && held[k]) cur[k] <= dv_quo;
-            if (dv_go) begin
-                dv_run   <= 1'b1;
-                held     <= first;
+            if (m_start) m_pend <= 1'b1;
+            if (dv_busy && cnt_new[dv_cell]) dv_fresh <= 1'b0;
+            if (go_m) begin
+                dv_m     <= 1'b1;
+                dv_dirty <= 1'b0;
+                m_pend   <= 1'b0;
+            end else if (go_cur) begin
+                dv_m     <= 1'b0;
+                dv_cell  <= go_cell;
                 dv_fresh <= 1'b1;
-            end else if (dv_run) begin
-                if ((cnt_new & held) != 14'd0) dv_fresh <= 1'b0;
-                if (dv_done) begin
-                    dv_run <= 1'b0;
-                    held   <= '0;
-                end
+                dv_dirty <= !stale[go_cell] && !cnt_new[go_cell];
             end
-            stale <= (stale & ~(dv_keep ? held : 14'd0)) | cnt_new;
+            nx_v     <= (queue != 14'd0) || (redo != 14'd0);
+            nx_dirty <= (queue == 14'd0);
+            nx_cell  <= (queue != 14'd0) ? lowest(queue) : lowest(redo);
+            stale    <= (stale & ~(keep ? onehot(dv_cell) : 14'd0)) | cnt_new;
+            dirty    <= (dirty & ~(keep ? onehot(dv_cell) : 14'd0)) | sort_we;
         end
     end
 
-    assign stale_any = dv_run || (stale != 14'd0);
+    // SHARED ALU
+    // One adder of 28 bits in two halves, for sums, differences and compares alike: the low half
+    // and its carry in one cycle, the high half in the next, when a sum is written or a compare's
+    // sign and zero are registered. Each half reads its operands itself, so an op must not read
+    // what the op issued one cycle before writes. An op is decoded, registered, and its cells looked
+    // up before its low half: a result can be read four cycles after its op is decoded, and a
+    // compare's verdict acts four cycles after it.
+    localparam logic [2:0] A_CUR = 3'd0, A_CNT = 3'd1, A_KEY = 3'd2, A_ACC = 3'd3, A_ACC2 = 3'd4;
+    localparam logic [2:0] B_CUR = 3'd0, B_CUR8 = 3'd1, B_CNT = 3'd2, B_CNT4 = 3'd3, B_KEY = 3'd4,
+                           B_ACC2 = 3'd5;
+    localparam logic [1:0] OP_NONE = 2'd0, OP_ADD = 2'd1, OP_CMP = 2'd2, OP_LUT = 2'd3;
 
-    // SORT
-    // Stages 2 and 3 split every add and compare wider than 13 bits over two cycles, half 0 and
-    // half 1. The low half and its carry, or a half's verdict, is registered first while the
-    // operands hold still, and the high half follows. The sort runs once a calibration, so the extra
-    // cycles cost nothing that matters, and no path of the sort is a wide carry chain.
-    typedef enum logic [3:0] {
-        S_IDLE, S_ST1, S_MED, S_FRESH, S_SUM, S_ST2, S_GSUM, S_RANK, S_TOT, S_CMP, S_OUT
-    } state_t;
-    state_t st;
+    logic [27:0] acc;
 
-    logic [3:0]        step;
-    logic              half;
-    logic [13:0][10:0] ac;       // stage 1: counts, sorted in place
-    logic [13:0][3:0]  ai;       // stage 1: cell indices
-    logic [3:0]        ia, ib;   // stage 2 pipeline: cells of a pair
-    logic [22:0]       pa, pb;   //   their currents
-    logic [12:0]       slo;      //   low half of the sum, with its carry
-    logic [10:0]       pah, pbh; //   high halves of the currents
-    logic [6:0][23:0]  sv;       // stage 2: pair sums, sorted in place
-    logic [6:0][2:0]   sj;       // stage 2: stage-1 rank of each sum
-    logic [5:0]        sw;       // stage 2: swaps of the phase
-    logic [2:0][24:0]  gs;       // stage 3: group sums
-    logic [2:0][12:0]  gs_l;     //   low halves with their carries
-    logic [2:0][12:0]  gs_h;
-    logic [2:0][2:0]   gk;       // stage 3: lower stage-1 rank in each group
-    logic [25:0]       ta, tb;   // stage 3: halves of the sum of all seven pairs
-    logic [12:0]       ta_l, tb_l;
-    logic [13:0]       ta_h, tb_h;
-    logic [25:0]       tot;      // sum of all seven pairs
-    logic [12:0]       tot_l;
-    logic [13:0]       tot_h;
-    logic [2:0][26:0]  m7;       // stage 3: 7 * group sum
-    logic [2:0][12:0]  m7_l;     //   low halves with their borrows
-    logic [2:0][14:0]  m7_h;
-    logic              l01, l02, l12;
-    logic [1:0]        g1, g2, g3;
-    logic [1:0]        gt3, gt5; // r > 0 before G3 and before G2: high half above, low half above
-    logic [1:0]        eq3, eq5; //   high halves equal
-    logic              pos3, pos5;
-    logic [6:0][2:0]   rk;       // stage-2 rank of each place in the order
-
-    function automatic logic glt(input logic [24:0] sa, input logic [2:0] ka,
-                                 input logic [24:0] sb, input logic [2:0] kb);
-        glt = (sa < sb) || (sa == sb && ka < kb);
+    // file entries picked by one-hot selects
+    function automatic logic [24:0] cur_at(input logic [13:0] pick);
+        cur_at = '0;
+        for (int k = 0; k < 14; k++) cur_at = cur_at | (cur[k] & {25{pick[k]}});
     endfunction
 
-    function automatic logic [2:0] min3(input logic [2:0] a, input logic [2:0] b);
-        min3 = (a < b) ? a : b;
+    function automatic logic [10:0] count_at(input logic [13:0] pick);
+        count_at = '0;
+        for (int k = 0; k < 14; k++) count_at = count_at | (counts[k] & {11{pick[k]}});
     endfunction
 
-    // the halves of each group's sum and of 7 * the sum, 8 * gs - gs
-    logic [2:0][12:0] gs_l_d, gs_h_d, m7_l_d;
-    logic [2:0][14:0] m7_h_d;
-    for (genvar m = 0; m < 3; m++) begin : g_halves
-        assign gs[m]     = {gs_h[m], gs_l[m][11:0]};
-        assign m7[m]     = {m7_h[m], m7_l[m][11:0]};
-        assign gs_l_d[m] = {1'b0, sv[m][11:0]} + {1'b0, sv[6-m][11:0]};
-        assign gs_h_d[m] = {1'b0, sv[m][23:12]} + {1'b0, sv[6-m][23:12]} + 13'(gs_l[m][12]);
-        assign m7_l_d[m] = {1'b0, gs[m][8:0], 3'b000} - {1'b0, gs[m][11:0]};
-        assign m7_h_d[m] = 15'(gs[m][24:9] - {3'b000, gs[m][24:12]} - 16'(m7_l[m][12]));
+    function automatic logic [3:0] index_of(input logic [13:0] pick);
+        index_of = '0;
+        for (int k = 0; k < 14; k++) if (pick[k]) index_of = index_of | 4'(k);
+    endfunction
+
+    function automatic logic [27:0] a_operand(input logic [2:0] sel, input logic [13:0] pick);
+        case (sel)
+            A_CUR:   a_operand = {3'd0, cur_at(pick)};
+            A_CNT:   a_operand = {17'd0, count_at(pick)};
+            A_KEY:   a_operand = {13'd0, count_at(pick), ~index_of(pick)};
+            A_ACC:   a_operand = acc;
+            default: a_operand = {acc[26:0], 1'b0};
+        endcase
+    endfunction
+
+    function automatic logic [27:0] b_operand(input logic [2:0] sel, input logic [13:0] pick);
+        case (sel)
+            B_CUR:   b_operand = {3'd0, cur_at(pick)};
+            B_CUR8:  b_operand = {cur_at(pick), 3'd0};
+            B_CNT:   b_operand = {17'd0, count_at(pick)};
+            B_CNT4:  b_operand = {15'd0, count_at(pick), 2'd0};
+            B_KEY:   b_operand = {13'd0, count_at(pick), ~index_of(pick)};
+            default: b_operand = {acc[26:0], 1'b0};
+        endcase
+    endfunction
+
+    // issue
+    logic [1:0]  i_op;
+    logic [2:0]  i_asel, i_bsel;
+    logic        i_sub, i_acc, i_s1, i_zero_chk, i_b_cell;
+    logic [2:0]  i_place;
+
+    // decoded op, registered before its cells are looked up
+    logic [1:0]  q_op, q_amode, q_bmode;
+    logic [2:0]  q_asel, q_bsel, q_place;
+    logic        q_sub, q_acc, q_s1, q_zero_chk, q_b_cell, q_acomp, q_bcomp, q_tag;
+    logic [3:0]  q_aval, q_bval;
+    logic [2:0]  q_apair, q_bpair;
+    logic [3:0]  q_pa, q_pb;
+
+    // low half
+    logic [1:0]  l_op;
+    logic [2:0]  l_asel, l_bsel;
+    logic        l_sub, l_acc, l_s1, l_zero_chk, l_tag;
+    logic [13:0] l_ia, l_ib;         // cells, one-hot
+    logic [2:0]  l_place;
+    logic [27:0] l_a, l_b;
+
+    // high half
+    logic [1:0]  h_op;
+    logic [2:0]  h_asel, h_bsel;
+    logic        h_sub, h_acc, h_s1, h_skip, h_tag, h_eq_lo;
+    logic [13:0] h_ia, h_ib;
+    logic [15:0] lo;                 // low half with its carry
+    logic [27:0] h_a, h_b;
+    logic [12:0] hi;
+    logic [27:0] sum;
+
+    // verdict
+    logic        f_v, f_neg, f_zero;
+
+    // always_comb, not assign: the operand functions read the files
+    always_comb begin
+        l_a = a_operand(l_asel, l_ia);
+        l_b = b_operand(l_bsel, l_ib);
+        h_a = a_operand(h_asel, h_ia);
+        h_b = b_operand(h_bsel, h_ib);
     end
-    assign ta  = {ta_h, ta_l[11:0]};
-    assign tb  = {tb_h, tb_l[11:0]};
-    assign tot = {tot_h, tot_l[11:0]};
 
-    // stage 3 order
-    logic [6:0][2:0] r2;
-    assign r2[0] = 3'd6 - 3'(g1);                        // G1: larger first (r = 0)
-    assign r2[1] = 3'(g1);
-    assign r2[2] = pos3 ? 3'(g3) : 3'd6 - 3'(g3);         // G3
-    assign r2[3] = pos3 ? 3'd6 - 3'(g3) : 3'(g3);
-    assign r2[4] = 3'd3;                                  // S
-    assign r2[5] = pos5 ? 3'(g2) : 3'd6 - 3'(g2);         // G2
-    assign r2[6] = pos5 ? 3'd6 - 3'(g2) : 3'(g2);
+    always_comb begin
+        q_apair = (q_amode == M_RANK) ? r2[q_aval[2:0]] : q_aval[2:0];
+        q_bpair = (q_bmode == M_RANK) ? r2[q_bval[2:0]] : q_bval[2:0];
+        q_pa    = (q_amode == M_FIX) ? q_aval : q_acomp ? 4'd13 - 4'(q_apair) : 4'(q_apair);
+        q_pb    = (q_bmode == M_FIX) ? q_bval : q_bcomp ? 4'd13 - 4'(q_bpair) : 4'(q_bpair);
+    end
 
-    // r before G3 is 7 * g(G1) - 2 * tot, before G2 it is 2 * tot - 7 * g(G2)
-    logic [26:0] x3, x5, tot2;
-    assign x3   = m7[g1];
-    assign x5   = m7[g2];
-    assign tot2 = {tot, 1'b0};
+    assign hi  = h_a[27:15] + (h_sub ? ~h_b[27:15] : h_b[27:15]) + 13'(lo[15]);
+    assign sum = {hi, lo[14:0]};
 
-    assign busy = (st != S_IDLE);
+    // writes of the divider and of the ALU
+    assign sort_we   = (h_op == OP_ADD && !h_acc) ? h_ia : 14'd0;
+    assign cur_we    = sort_we | (keep ? onehot(dv_cell) : 14'd0);
+    assign cur_wdata = (h_op == OP_ADD && !h_acc) ? sum[24:0] : {2'b00, dv_quo};
+
+    assign lut_we    = (l_op == OP_LUT);
+    assign lut_cells = l_ia | l_ib;
+    assign lut_place = l_place;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            st      <= S_IDLE;
-            step    <= '0;
-            half    <= 1'b0;
-            ac      <= '0;
-            ai      <= '0;
-            ia      <= '0;
-            ib      <= '0;
-            pa      <= '0;
-            pb      <= '0;
-            slo     <= '0;
-            pah     <= '0;
-            pbh     <= '0;
-            sv      <= '0;
-            sj      <= '0;
-            sw      <= '0;
-            gs_l    <= '0;
-            gs_h    <= '0;
-            gk      <= '0;
-            ta_l    <= '0;
-            ta_h    <= '0;
-            tb_l    <= '0;
-            tb_h    <= '0;
-            tot_l   <= '0;
-            tot_h   <= '0;
-            m7_l    <= '0;
-            m7_h    <= '0;
-            l01     <= 1'b0;
-            l02     <= 1'b0;
-            l12     <= 1'b0;
-            g1      <= '0;
-            g2      <= '0;
-            g3      <= '0;
-            gt3     <= '0;
-            gt5     <= '0;
-            eq3     <= '0;
-            eq5     <= '0;
-            pos3    <= 1'b0;
-            pos5    <= 1'b0;
-            rk      <= '0;
-            s1_done <= 1'b0;
-            med2    <= '0;
-            done    <= 1'b0;
-            for (int p = 0; p < 7; p++) begin
-                ord_a[p] <= 4'(2 * p);
-                ord_b[p] <= 4'(2 * p + 1);
-            end
+            q_op       <= OP_NONE;
+            q_amode    <= '0;
+            q_bmode    <= '0;
+            q_asel     <= A_CUR;
+            q_bsel     <= B_CUR;
+            q_place    <= '0;
+            q_sub      <= 1'b0;
+            q_acc      <= 1'b0;
+            q_s1       <= 1'b0;
+            q_zero_chk <= 1'b0;
+            q_b_cell   <= 1'b0;
+            q_acomp    <= 1'b0;
+            q_bcomp    <= 1'b0;
+            q_tag      <= 1'b0;
+            q_aval     <= '0;
+            q_bval     <= '0;
+            l_tag      <= 1'b0;
+            h_tag      <= 1'b0;
+            h_eq_lo    <= 1'b0;
+            l_op       <= OP_NONE;
+            l_asel     <= A_CUR;
+            l_bsel     <= B_CUR;
+            l_sub      <= 1'b0;
+            l_acc      <= 1'b0;
+            l_s1       <= 1'b0;
+            l_zero_chk <= 1'b0;
+            l_ia       <= '0;
+            l_ib       <= '0;
+            l_place    <= '0;
+            h_op       <= OP_NONE;
+            h_asel     <= A_CUR;
+            h_bsel     <= B_CUR;
+            h_sub      <= 1'b0;
+            h_acc      <= 1'b0;
+            h_s1       <= 1'b0;
+            h_skip     <= 1'b0;
+            h_ia       <= '0;
+            h_ib       <= '0;
+            lo         <= '0;
+            acc        <= '0;
+            f_v        <= 1'b0;
+            f_neg      <= 1'b0;
+            f_zero     <= 1'b0;
         end else begin
-            done <= 1'b0;
-            if (abort) begin
-                st      <= S_IDLE;
-                s1_done <= 1'b0;
-            end else begin
-                case (st)
-                    S_IDLE: if (start) begin
-                        for (int k = 0; k < 14; k++) begin
-                            ac[k] <= counts[k];
-                            ai[k] <= 4'(k);
-                        end
-                        step    <= '0;
-                        s1_done <= 1'b0;
-                        st      <= S_ST1;
-                    end
+            q_op       <= i_op;
+            q_amode    <= a_mode;
+            q_bmode    <= b_mode;
+            q_asel     <= i_asel;
+            q_bsel     <= i_bsel;
+            q_place    <= i_place;
+            q_sub      <= i_sub;
+            q_acc      <= i_acc;
+            q_s1       <= i_s1;
+            q_zero_chk <= i_zero_chk;
+            q_b_cell   <= i_b_cell;
+            q_acomp    <= a_comp;
+            q_bcomp    <= b_comp;
+            q_tag      <= s1_tag;
+            q_aval     <= a_val;
+            q_bval     <= b_val;
 
-                    // stage 1, one transposition phase a cycle
-                    S_ST1: begin
-                        for (int p = 0; p < 13; p++) begin
-                            if ((p % 2) == int'(step[0])) begin
-                                if (ac[p] < ac[p+1] || (ac[p] == ac[p+1] && ai[p] > ai[p+1])) begin
-                                    ac[p]   <= ac[p+1];
-                                    ac[p+1] <= ac[p];
-                                    ai[p]   <= ai[p+1];
-                                    ai[p+1] <= ai[p];
-                                end
-                            end
-                        end
-                        step <= step + 1'b1;
-                        if (step == 4'd13) st <= S_MED;
-                    end
+            l_op       <= q_op;
+            l_asel     <= q_asel;
+            l_bsel     <= q_bsel;
+            l_sub      <= q_sub;
+            l_acc      <= q_acc;
+            l_s1       <= q_s1;
+            l_zero_chk <= q_zero_chk;
+            l_tag      <= q_tag;
+            l_ia       <= onehot(perm[q_pa]);
+            l_ib       <= onehot(q_b_cell ? s1_k : perm[q_pb]);
+            l_place    <= q_place;
 
-                    // the median's sum, for bp_cal's check, from the 7th and 8th counts
-                    S_MED: begin
-                        med2    <= {1'b0, ac[6]} + {1'b0, ac[7]};
-                        s1_done <= 1'b1;
-                        st      <= S_FRESH;
-                    end
+            h_op   <= (l_op == OP_LUT) ? OP_NONE : l_op;
+            h_asel <= l_asel;
+            h_bsel <= l_bsel;
+            h_sub  <= l_sub;
+            h_acc  <= l_acc;
+            h_s1   <= l_s1;
+            h_skip <= ((unranked | cnt_new | onehot(s1_k)) & l_ia) != 14'd0;
+            h_tag  <= l_tag;
+            h_eq_lo <= (l_a[14:0] == l_b[14:0]);
+            h_ia   <= l_ia;
+            h_ib   <= l_ib;
+            lo     <= {1'b0, l_a[14:0]} + {1'b0, l_sub ? ~l_b[14:0] : l_b[14:0]} + 16'(l_sub);
 
-                    S_FRESH: if (!stale_any && cnt_new == 14'd0) begin
-                        for (int j = 0; j < 7; j++) sj[j] <= 3'(j);
-                        step <= '0;
-                        half <= 1'b0;
-                        st   <= S_SUM;
-                    end
+            if (h_op == OP_ADD && h_acc) acc <= sum;
+            f_v    <= (h_op == OP_CMP) && !h_s1;
+            f_neg  <= sum[27];
+            f_zero <= h_eq_lo && (h_a[27:15] == h_b[27:15]);   // compares subtract: zero is A == B
+        end
+    end
 
-                    // stage 2, pair sums in a four-cycle pipeline, one pair a cycle: cells, currents,
-                    // low half, high half. Each sum enters sv[6] while the earlier ones shift down, so
-                    // pair j ends in sv[j].
-                    S_SUM: begin
-                        ia  <= ai[step[2:0]];
-                        ib  <= ai[4'd13 - step];
-                        pa  <= cur[ia];
-                        pb  <= cur[ib];
-                        slo <= {1'b0, pa[11:0]} + {1'b0, pb[11:0]};
-                        pah <= pa[22:12];
-                        pbh <= pb[22:12];
-                        if (step >= 4'd3) sv <= {{{1'b0, pah} + {1'b0, pbh} + 12'(slo[12]), slo[11:0]}, sv[6:1]};
-                        step <= step + 1'b1;
-                        if (step == 4'd9) begin
-                            step <= '0;
-                            st   <= S_ST2;
-                        end
-                    end
+    // STAGE 1
+    // Each stored count is ranked into perm in the background. A scan of one position a cycle looks
+    // for the first ranked cell whose key the new cell's key exceeds, and the cell is then moved to
+    // just before it (or last) in one step. Its own entry and cells not yet ranked themselves are
+    // passed over, so the ranked cells stay in order whatever arrives meanwhile, and perm is in
+    // order once no flag is left. Keys fit the ALU's low half, so a key's verdict is its borrow,
+    // known a cycle before a full compare's.
+    logic [3:0]  s1_p;        // position issued next
+    logic [3:0]  s1_vp;       // position of the next verdict
+    logic        s1_take, s1_verdict, s1_hit, s1_end;
+    logic        s1_issue;
+    logic [13:0] s1_ready;
+    logic [3:0]  s1_from, s1_to;   // the cell's position, and the position of the cell it goes before
 
-                    // stage 2, seven transposition phases, each a compare and then its swaps
-                    S_ST2: begin
-                        if (!step[0]) begin
-                            for (int p = 0; p < 6; p++)
-                                sw[p] <= ((p % 2) == int'(step[1])) &&
-                                         (sv[p] > sv[p+1] || (sv[p] == sv[p+1] && sj[p] > sj[p+1]));
-                        end else begin
-                            for (int p = 0; p < 6; p++) begin
-                                if (sw[p]) begin
-                                    sv[p]   <= sv[p+1];
-                                    sv[p+1] <= sv[p];
-                                    sj[p]   <= sj[p+1];
-                                    sj[p+1] <= sj[p];
-                                end
-                            end
-                        end
-                        step <= step + 1'b1;
-                        if (step == 4'd13) st <= S_GSUM;
-                    end
+    assign s1_ready   = (s1_st == S1_IDLE && p_st != P_RUN) ? (unranked | cnt_new) : 14'd0;
+    assign s1_take    = (s1_ready != 14'd0);
+    assign s1_verdict = (s1_st == S1_SCAN) && (h_op == OP_CMP) && h_s1 && (h_tag == s1_tag);
+    assign s1_hit     = s1_verdict && !lo[15] && !h_skip;    // key(x) - key(k) < 0: k goes before x
+    assign s1_end     = s1_hit || (s1_verdict && s1_vp == 4'd13);
+    assign s1_issue   = (s1_st == S1_SCAN) && (s1_p != 4'd14) && !s1_end;
+    assign s1_to      = s1_hit ? s1_vp : 4'd14;
 
-                    // stage 3, group m of stage-2 ranks m and 6 - m
-                    S_GSUM: begin
-                        for (int m = 0; m < 3; m++) begin
-                            if (!half) begin
-                                gs_l[m] <= gs_l_d[m];
-                                gk[m]   <= min3(sj[m], sj[6-m]);
+    always_comb begin
+        s1_from = '0;
+        for (int i = 0; i < 14; i++) if (perm[i] == s1_k) s1_from = 4'(i);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            s1_st    <= S1_IDLE;
+            s1_k     <= '0;
+            s1_p     <= '0;
+            s1_vp    <= '0;
+            s1_tag   <= 1'b0;
+            unranked <= '0;
+            for (int i = 0; i < 14; i++) perm[i] <= 4'(i);
+        end else begin
+            unranked <= (unranked | cnt_new) & ~(s1_take ? onehot(lowest(s1_ready)) : 14'd0);
+
+            case (s1_st)
+                S1_IDLE: if (s1_take) begin
+                    s1_k   <= lowest(s1_ready);
+                    s1_tag <= !s1_tag;
+                    s1_p   <= '0;
+                    s1_vp  <= '0;
+                    s1_st  <= S1_SCAN;
+                end
+
+                // No compare is issued on the cycle of the move; those in flight carry the old tag.
+                S1_SCAN: begin
+                    if (s1_issue) s1_p <= s1_p + 1'b1;
+                    if (s1_verdict) s1_vp <= s1_vp + 1'b1;
+                    if (s1_end) begin
+                        for (int i = 0; i < 14; i++) begin
+                            if (s1_from < s1_to) begin
+                                if (4'(i) >= s1_from && 4'(i) + 1 < s1_to) perm[i] <= perm[i+1 > 13 ? 13 : i+1];
+                                if (4'(i) + 1 == s1_to) perm[i] <= s1_k;
                             end else begin
-                                gs_h[m] <= gs_h_d[m];
+                                if (4'(i) > s1_to && 4'(i) <= s1_from) perm[i] <= perm[i == 0 ? 0 : i-1];
+                                if (4'(i) == s1_to) perm[i] <= s1_k;
                             end
                         end
-                        half <= !half;
-                        if (half) st <= S_RANK;
+                        s1_st <= S1_IDLE;
+                    end
+                end
+
+                default: s1_st <= S1_IDLE;
+            endcase
+        end
+    end
+
+    // Work that holds the clock open; a dirty slot waits for the clock to run anyway.
+    assign stale_any = (dv_busy && !dv_dirty) || m_pend || (nx_v && !nx_dirty) || new_v
+                       || (stale != 14'd0) || (unranked != 14'd0) || (s1_st != S1_IDLE);
+
+    logic ready;      // nothing left for a sort to wait for
+    assign ready = !stale_any && !dv_busy && (dirty == 14'd0) && !nx_v;
+
+    // SORT PROGRAM
+    // Pair j holds the cells at positions j and 13 - j of perm; its sum goes into the slot of the
+    // second. Stage 2 ranks the pairs by (sum, j) from all 21 compares. Group m holds the pairs of
+    // stage-2 ranks m and 6 - m, and its sum goes into the slot of rank m. The table below issues
+    // one op a cycle, each once its operands are written.
+    localparam logic [6:0] PC_END = 7'd63;    // the last LUT place is written at the next edge
+
+    logic [6:0]      pc;
+    logic            chk_fail;
+    logic            l01, l02, l12, pos3, pos5;
+    logic [1:0]      g1, g2, g3;
+
+    always_comb begin
+        for (int m = 0; m < 7; m++) begin
+            r2_next[m] = 3'd0;
+            for (int j = 0; j < 7; j++) if (rank[j] == 3'(m)) r2_next[m] = 3'(j);
+        end
+    end
+
+    function automatic logic [2:0] gmin(input logic [1:0] m);   // lower stage-1 rank in group m
+        gmin = (r2[m] < r2[3'd6 - 3'(m)]) ? r2[m] : r2[3'd6 - 3'(m)];
+    endfunction
+
+    // groups, G1 smallest and G3 largest
+    always_comb begin
+        if (l01 && l02)       g1 = 2'd0;
+        else if (!l01 && l12) g1 = 2'd1;
+        else                  g1 = 2'd2;
+        if (!l01 && !l02)     g3 = 2'd0;
+        else if (l01 && !l12) g3 = 2'd1;
+        else                  g3 = 2'd2;
+        if (l01 != l02)       g2 = 2'd0;
+        else if (l01 == l12)  g2 = 2'd1;
+        else                  g2 = 2'd2;
+    end
+
+    // the 21 compares of stage 2, each later sum against the earlier ones
+    function automatic logic [5:0] rank_pair(input logic [4:0] n);
+        int c;
+        rank_pair = '0;
+        c = 0;
+        for (int b = 1; b < 7; b++)
+            for (int a = 0; a < b; a++) begin
+                if (c == int'(n)) rank_pair = {3'(a), 3'(b)};
+                c++;
+            end
+    endfunction
+
+    // OPERANDS OF THE PROGRAM
+    logic [5:0] rk_issue, rk_verdict;
+    logic [2:0] m_g1, m_g2, m_g3;
+
+    assign m_g1 = 3'(g1);
+    assign m_g2 = 3'(g2);
+    assign m_g3 = 3'(g3);
+    assign rk_issue   = rank_pair(5'(pc - 7'd7));
+    assign rk_verdict = rank_pair(5'(pc - 7'd11));
+
+    task automatic alu(input logic [1:0] op, input logic [2:0] asel, input logic [2:0] bsel,
+                       input logic sub, input logic to_acc);
+        i_op   = op;
+        i_asel = asel;
+        i_bsel = bsel;
+        i_sub  = sub;
+        i_acc  = to_acc;
+    endtask
+
+    task automatic at_a(input logic [1:0] mode, input logic [3:0] v, input logic comp);
+        a_mode = mode;
+        a_val  = v;
+        a_comp = comp;
+    endtask
+
+    task automatic at_b(input logic [1:0] mode, input logic [3:0] v, input logic comp);
+        b_mode = mode;
+        b_val  = v;
+        b_comp = comp;
+    endtask
+
+    logic [2:0] m;     // stage-2 rank of a restore or LUT place
+
+    always_comb begin
+        m          = '0;
+        i_op       = OP_NONE;
+        i_asel     = A_CUR;
+        i_bsel     = B_CUR;
+        i_sub      = 1'b0;
+        i_acc      = 1'b0;
+        i_s1       = 1'b0;
+        i_zero_chk = 1'b0;
+        i_b_cell   = 1'b0;
+        i_place    = '0;
+        a_mode     = M_FIX;
+        a_val      = '0;
+        a_comp     = 1'b0;
+        b_mode     = M_FIX;
+        b_val      = '0;
+        b_comp     = 1'b0;
+
+        if (p_st == P_RUN) begin
+            // STAGE 2: pair sums, all 21 compares, the check
+            if (pc <= 7'd6) begin
+                alu(OP_ADD, A_CUR, B_CUR, 1'b0, 1'b0);
+                at_a(M_PAIR, 4'(pc), 1'b1);
+                at_b(M_PAIR, 4'(pc), 1'b0);
+            end else if (pc <= 7'd27) begin                            // s_j - s_i
+                alu(OP_CMP, A_CUR, B_CUR, 1'b1, 1'b0);
+                at_a(M_PAIR, {1'b0, rk_issue[2:0]}, 1'b1);
+                at_b(M_PAIR, {1'b0, rk_issue[5:3]}, 1'b1);
+            end else begin
+                case (pc)
+                    7'd28, 7'd36: begin                                // med2 = c7 + c8
+                        alu(OP_ADD, A_CNT, B_CNT, 1'b0, 1'b1);
+                        at_a(M_FIX, 4'd6, 1'b0);
+                        at_b(M_FIX, 4'd7, 1'b0);
+                    end
+                    7'd30: alu(OP_ADD, A_ACC, B_ACC2, 1'b0, 1'b1);    // 3 med2
+                    7'd33: begin                                       // 3 med2 - cmax
+                        alu(OP_ADD, A_ACC, B_CNT, 1'b1, 1'b1);
+                        at_b(M_FIX, 4'd0, 1'b0);
+                    end
+                    7'd35: begin                                       // above: 4 cmax > it
+                        alu(OP_CMP, A_ACC, B_CNT4, 1'b1, 1'b0);
+                        at_b(M_FIX, 4'd0, 1'b0);
+                    end
+                    7'd38: begin                                       // 2 med2 - cmin, cmin = 0
+                        alu(OP_ADD, A_ACC2, B_CNT, 1'b1, 1'b1);
+                        at_b(M_FIX, 4'd13, 1'b0);
+                        i_zero_chk = 1'b1;
+                    end
+                    7'd40: begin                                       // below: it > 4 cmin
+                        alu(OP_CMP, A_ACC, B_CNT4, 1'b1, 1'b0);
+                        at_b(M_FIX, 4'd13, 1'b0);
                     end
 
-                    // rank the groups, G1 smallest and G3 largest; sums for r
-                    S_RANK: begin
-                        if (!half) begin
-                            l01 <= glt(gs[0], gk[0], gs[1], gk[1]);
-                            l02 <= glt(gs[0], gk[0], gs[2], gk[2]);
-                            l12 <= glt(gs[1], gk[1], gs[2], gk[2]);
-                            ta_l <= {1'b0, gs[0][11:0]} + {1'b0, gs[1][11:0]};
-                            tb_l <= {1'b0, gs[2][11:0]} + {1'b0, sv[3][11:0]};
-                            m7_l <= m7_l_d;
-                        end else begin
-                            if (l01 && l02)       g1 <= 2'd0;
-                            else if (!l01 && l12) g1 <= 2'd1;
-                            else                  g1 <= 2'd2;
-                            if (!l01 && !l02)     g3 <= 2'd0;
-                            else if (l01 && !l12) g3 <= 2'd1;
-                            else                  g3 <= 2'd2;
-                            if (l01 != l02)       g2 <= 2'd0;
-                            else if (l01 == l12)  g2 <= 2'd1;
-                            else                  g2 <= 2'd2;
-                            ta_h <= {1'b0, gs[0][24:12]} + {1'b0, gs[1][24:12]} + 14'(ta_l[12]);
-                            tb_h <= {1'b0, gs[2][24:12]} + {2'b00, sv[3][23:12]} + 14'(tb_l[12]);
-                            m7_h <= m7_h_d;
-                        end
-                        half <= !half;
-                        if (half) st <= S_TOT;
+                    // STAGE 3: group sums and their ranks, the total, the signs of r
+                    7'd32, 7'd34, 7'd37: begin
+                        alu(OP_ADD, A_CUR, B_CUR, 1'b0, 1'b0);
+                        at_a(M_RANK, (pc == 7'd32) ? 4'd0 : (pc == 7'd34) ? 4'd1 : 4'd2, 1'b1);
+                        at_b(M_RANK, (pc == 7'd32) ? 4'd6 : (pc == 7'd34) ? 4'd5 : 4'd4, 1'b1);
+                    end
+                    7'd39, 7'd41, 7'd43: begin                         // g(b) - g(a)
+                        alu(OP_CMP, A_CUR, B_CUR, 1'b1, 1'b0);
+                        at_a(M_RANK, (pc == 7'd39) ? 4'd1 : 4'd2, 1'b1);
+                        at_b(M_RANK, (pc == 7'd43) ? 4'd1 : 4'd0, 1'b1);
+                    end
+                    7'd42: begin
+                        alu(OP_ADD, A_CUR, B_CUR, 1'b0, 1'b1);
+                        at_a(M_RANK, 4'd0, 1'b1);
+                        at_b(M_RANK, 4'd1, 1'b1);
+                    end
+                    7'd44, 7'd46: begin                                // the total
+                        alu(OP_ADD, A_ACC, B_CUR, 1'b0, 1'b1);
+                        at_b(M_RANK, (pc == 7'd44) ? 4'd2 : 4'd3, 1'b1);
+                    end
+                    7'd48: begin                                       // 2 total + g(G1)
+                        alu(OP_ADD, A_ACC2, B_CUR, 1'b0, 1'b1);
+                        at_b(M_RANK, {1'b0, m_g1}, 1'b1);
+                    end
+                    7'd50: begin                                       // r > 0 before G3
+                        alu(OP_CMP, A_ACC, B_CUR8, 1'b1, 1'b0);
+                        at_b(M_RANK, {1'b0, m_g1}, 1'b1);
+                    end
+                    7'd51: begin                                       // 2 total
+                        alu(OP_ADD, A_ACC, B_CUR, 1'b1, 1'b1);
+                        at_b(M_RANK, {1'b0, m_g1}, 1'b1);
+                    end
+                    7'd53: begin                                       // 2 total + g(G2)
+                        alu(OP_ADD, A_ACC, B_CUR, 1'b0, 1'b1);
+                        at_b(M_RANK, {1'b0, m_g2}, 1'b1);
+                    end
+                    7'd55: begin                                       // r > 0 before G2
+                        alu(OP_CMP, A_ACC, B_CUR8, 1'b1, 1'b0);
+                        at_b(M_RANK, {1'b0, m_g2}, 1'b1);
                     end
 
-                    S_TOT: begin
-                        if (!half) tot_l <= {1'b0, ta[11:0]} + {1'b0, tb[11:0]};
-                        else       tot_h <= ta[25:12] + tb[25:12] + 14'(tot_l[12]);
-                        half <= !half;
-                        if (half) st <= S_CMP;
+                    // LUT places, each once the order up to it is known
+                    7'd45, 7'd49, 7'd52, 7'd56, 7'd57, 7'd60, 7'd61: if (!chk_fail) begin
+                        case (pc)
+                            7'd45: begin i_place = 3'd4; m = 3'd3; end
+                            7'd49: begin i_place = 3'd1; m = m_g1; end
+                            7'd52: begin i_place = 3'd0; m = 3'd6 - m_g1; end      // r = 0: larger
+                            7'd56: begin i_place = 3'd2; m = pos3 ? m_g3 : 3'd6 - m_g3; end
+                            7'd57: begin i_place = 3'd3; m = pos3 ? 3'd6 - m_g3 : m_g3; end
+                            7'd60: begin i_place = 3'd5; m = pos5 ? m_g2 : 3'd6 - m_g2; end
+                            default: begin i_place = 3'd6; m = pos5 ? 3'd6 - m_g2 : m_g2; end
+                        endcase
+                        i_op = OP_LUT;
+                        at_a(M_RANK, {1'b0, m}, 1'b0);
+                        at_b(M_RANK, {1'b0, m}, 1'b1);
                     end
 
-                    // signs of r before G3 and G2, from the two halves of each comparison
-                    S_CMP: begin
-                        if (!half) begin
-                            gt3 <= {x3[26:13] > tot2[26:13], x3[12:0] > tot2[12:0]};
-                            eq3 <= {x3[26:13] == tot2[26:13], 1'b0};
-                            gt5 <= {tot2[26:13] > x5[26:13], tot2[12:0] > x5[12:0]};
-                            eq5 <= {tot2[26:13] == x5[26:13], 1'b0};
-                        end else begin
-                            pos3 <= gt3[1] || (eq3[1] && gt3[0]);
-                            pos5 <= gt5[1] || (eq5[1] && gt5[0]);
-                        end
-                        half <= !half;
-                        if (half) st <= S_OUT;
-                    end
-
-                    S_OUT: begin
-                        if (!half) begin
-                            for (int p = 0; p < 7; p++) rk[p] <= sj[r2[p]];
-                        end else begin
-                            for (int p = 0; p < 7; p++) begin
-                                ord_a[p] <= ai[rk[p]];
-                                ord_b[p] <= ai[4'd13 - 4'(rk[p])];
-                            end
-                            done <= 1'b1;
-                            st   <= S_IDLE;
-                        end
-                        half <= !half;
-                    end
-
-                    default: st <= S_IDLE;
+                    default: ;
                 endcase
             end
+        end else if (s1_issue) begin
+            alu(OP_CMP, A_KEY, B_KEY, 1'b1, 1'b0);                    // key(x) - key(k)
+            i_s1     = 1'b1;
+            i_b_cell = 1'b1;
+            at_a(M_FIX, s1_p, 1'b0);
+        end
+
+    end
+
+    // bp_cal takes these on the edge that writes the last LUT place
+    assign done = (p_st == P_RUN) && (pc == PC_END) && !chk_fail;
+    assign fail = (p_st == P_RUN) && (pc == PC_END) && chk_fail;
+
+    // SEQUENCE AND VERDICTS
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int m = 0; m < 7; m++) r2[m] <= '0;
+            p_st     <= P_IDLE;
+            pc       <= '0;
+            rank     <= '0;
+            chk_fail <= 1'b0;
+            l01      <= 1'b0;
+            l02      <= 1'b0;
+            l12      <= 1'b0;
+            pos3     <= 1'b0;
+            pos5     <= 1'b0;
+        end else begin
+            for (int m = 0; m < 7; m++) r2[m] <= r2_next[m];
+
+            // a zero count fails; no count above 2047 reaches the file
+            if (l_zero_chk && count_at(l_ib) == 11'd0) chk_fail <= 1'b1;
+
+            if (p_st == P_RUN && f_v) begin
+                if (pc >= 7'd11 && pc <= 7'd31) begin
+                    if (f_neg) rank[rk_verdict[5:3]] <= rank[rk_verdict[5:3]] + 1'b1;
+                    else       rank[rk_verdict[2:0]] <= rank[rk_verdict[2:0]] + 1'b1;
+                end
+                case (pc)
+                    7'd39: if (f_neg) chk_fail <= 1'b1;
+                    7'd44: if (!f_neg && !f_zero) chk_fail <= 1'b1;
+                    7'd43: l01 <= (!f_neg && !f_zero) || (f_zero && gmin(2'd0) < gmin(2'd1));
+                    7'd45: l02 <= (!f_neg && !f_zero) || (f_zero && gmin(2'd0) < gmin(2'd2));
+                    7'd47: l12 <= (!f_neg && !f_zero) || (f_zero && gmin(2'd1) < gmin(2'd2));
+                    7'd54: pos3 <= f_neg;
+                    7'd59: pos5 <= !f_neg && !f_zero;
+                    default: ;
+                endcase
+            end
+
+            case (p_st)
+                P_IDLE: if (start) p_st <= P_WAIT;
+
+                P_WAIT: if (ready) begin
+                    pc       <= '0;
+                    rank     <= '0;
+                    chk_fail <= 1'b0;
+                    p_st     <= P_RUN;
+                end
+
+                P_RUN: begin
+                    pc <= pc + 1'b1;
+                    if (pc == PC_END) p_st <= P_IDLE;
+                end
+
+                default: p_st <= P_IDLE;
+            endcase
         end
     end
 endmodule

@@ -33,15 +33,14 @@ module bp_top (
 
     // CLOCK GATES
     // Everything but the synchronisers, CNT_RDATA and the D register is clocked through u_cg_cal. Its
-    // enable stays high for one cycle after its terms, so that a flag raised a cycle after its cause,
-    // such as lut_we or sort_abort on the edge that clears run, is still cleared. The LUT has its own
-    // gate, open for its write and the cycle after.
+    // enable stays high for one cycle after its terms, so that a flag raised a cycle after its cause
+    // is still cleared. The LUT has its own gate, open for its writes and the cycle after.
     logic        gclk, lut_clk;
     logic        run, start_edge, stale_any, lut_we;
-    logic [13:0] cnt_new;
+    logic        new_v;
     logic        wake, wake_q, lut_we_q;
 
-    assign wake = run || CNT_WE || start_edge || stale_any || (cnt_new != 14'd0);
+    assign wake = run || CNT_WE || start_edge || stale_any || new_v;
 
     always_ff @(posedge CLK or negedge rst_n) begin
         if (!rst_n) begin
@@ -57,38 +56,40 @@ module bp_top (
     sg13g2_lgcp_1 u_cg_lut (.GCLK(lut_clk), .CLK(CLK), .GATE(lut_we || lut_we_q));
 
     // BLOCKS
-    logic              arm, mcalc, m_done, ms_done, ms_ovf, ms_zero, ms_tmo;
+    logic              arm, ms_done, ms_ovf, ms_zero, ms_tmo;
     logic [6:0]        periods, m_val;
-    logic [11:0]       ms_count, med2;
+    logic [11:0]       ms_count;
     logic [13:0][10:0] counts;
-    logic              sort_start, sort_abort, s1_done, sort_done;
-    logic [6:0][3:0]   ord_a, ord_b;
+    logic              m_start, m_done, sort_start, sort_done, sort_fail;
+    logic [3:0]        new_k;
+    logic [13:0]       lut_cells;
+    logic [2:0]        lut_place;
 
     bp_cal u_cal (
         .clk(CLK), .gclk(gclk), .rst_n(rst_n), .cal_start(CAL_START), .cal_n(CAL_N),
-        .cnt_addr(CNT_ADDR), .cnt_wdata(CNT_WDATA), .cnt_we(CNT_WE), .cnt_rdata(CNT_RDATA),
+        .cnt_addr(CNT_ADDR), .cnt_wdata(CNT_WDATA), .cnt_we_in(CNT_WE), .cnt_rdata(CNT_RDATA),
         .dis(DIS), .muxen(MUXEN), .oscen(OSCEN), .cal_done(CAL_DONE), .cal_err(CAL_ERR), .run(run),
         .start_edge(start_edge),
-        .arm(arm), .periods(periods), .mcalc(mcalc), .m_done(m_done), .m_val(m_val),
+        .arm(arm), .periods(periods),
         .ms_done(ms_done), .ms_count(ms_count), .ms_ovf(ms_ovf), .ms_zero(ms_zero), .ms_tmo(ms_tmo),
-        .counts(counts), .cnt_new(cnt_new), .sort_start(sort_start), .sort_abort(sort_abort),
-        .s1_done(s1_done), .med2(med2), .sort_done(sort_done), .lut_we(lut_we)
+        .counts(counts), .new_v(new_v), .new_k(new_k), .m_start(m_start), .m_done(m_done), .m_val(m_val),
+        .sort_start(sort_start), .sort_done(sort_done), .sort_fail(sort_fail)
     );
 
     bp_meas u_meas (
         .clk(gclk), .rst_n(rst_n), .osc(OSC), .arm(arm), .periods(periods),
-        .done(ms_done), .count(ms_count), .ovf(ms_ovf), .zero(ms_zero), .tmo(ms_tmo),
-        .n_target(N_TARGET), .mcalc(mcalc), .m_done(m_done), .m_val(m_val)
+        .done(ms_done), .count(ms_count), .ovf(ms_ovf), .zero(ms_zero), .tmo(ms_tmo)
     );
 
     bp_sort3s u_sort (
-        .clk(gclk), .rst_n(rst_n), .counts(counts), .cnt_new(cnt_new),
-        .start(sort_start), .abort(sort_abort), .s1_done(s1_done), .med2(med2),
-        .busy(), .done(sort_done), .ord_a(ord_a), .ord_b(ord_b), .stale_any(stale_any)
+        .clk(gclk), .rst_n(rst_n), .counts(counts), .new_v(new_v), .new_k(new_k),
+        .m_start(m_start), .m_num({N_TARGET, 3'b000}), .m_den(ms_count[10:0]), .m_done(m_done),
+        .m_val(m_val), .start(sort_start), .done(sort_done), .fail(sort_fail), .stale_any(stale_any),
+        .lut_we(lut_we), .lut_cells(lut_cells), .lut_place(lut_place)
     );
 
     bp_lut u_lut (
-        .clk(CLK), .lut_clk(lut_clk), .rst_n(rst_n), .we(lut_we), .ord_a(ord_a), .ord_b(ord_b),
-        .run(run), .code(CODE), .d(D)
+        .clk(CLK), .lut_clk(lut_clk), .rst_n(rst_n), .we(lut_we), .cells(lut_cells),
+        .place(lut_place), .run(run), .code(CODE), .d(D)
     );
 endmodule

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import flow  # noqa: E402
 from measure.flow_reports import FlowError  # noqa: E402
-from test_flow_reports import path  # noqa: E402
+from test_flow_reports import SYNTH_STAT, path  # noqa: E402
 
 ROUTE_LOG = "[INFO DRT-0199]   Number of violations = 0.\n[INFO ANT-0002] Found 0 net violations.\n"
 
@@ -22,6 +22,7 @@ def lay_out(work, setup=None, hold=None, drc="", log=ROUTE_LOG):
     for folder in (reports, logs, timing):
         folder.mkdir(parents=True)
     (reports / "5_route_drc.rpt").write_text(drc)
+    (reports / "synth_stat.txt").write_text(SYNTH_STAT)
     (logs / "5_2_route.log").write_text(log)
     for kind, slacks in (("setup", setup), ("hold", hold)):
         for corner, values in slacks.items():
@@ -37,6 +38,7 @@ def test_figures_of_a_run(tmp_path):
     lay_out(tmp_path)
     found, route, paths = flow.figures(tmp_path)
     assert found["route_violations"] == 0
+    assert found["flip_flops"] == 557 and found["cell_area_um2"] == pytest.approx(101584.287)
     assert found["setup_slack_ns"] == pytest.approx(-0.1)
     assert found["hold_slack_ns"] == pytest.approx(0.05)
     assert found["d_clock_latency_ns"] == pytest.approx(0.38)
@@ -67,5 +69,12 @@ def test_report_that_disagrees_with_the_router_fails(tmp_path):
 def test_missing_corner_report_fails(tmp_path):
     lay_out(tmp_path)
     (tmp_path / "timing" / "hold_fast.json").unlink()
+    with pytest.raises(FlowError):
+        flow.figures(tmp_path)
+
+
+def test_missing_synthesis_report_fails(tmp_path):
+    lay_out(tmp_path)
+    (tmp_path / "reports" / flow.DESIGN / "synth_stat.txt").unlink()
     with pytest.raises(FlowError):
         flow.figures(tmp_path)

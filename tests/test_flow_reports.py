@@ -121,3 +121,34 @@ def test_electrical_violators_counted():
             "place12/X                                 8      9     -1 (VIOLATED)\n")
     assert flow_reports.electrical_violations(text) == 2
     assert flow_reports.electrical_violations("") == 0
+
+
+SYNTH_STAT = """
+=== bp_top ===
+
+     7703 1.02E+05 cells
+      735  6667.92   sg13g2_a21oi_1
+      554 2.71E+04   sg13g2_dfrbpq_1
+        3  1.9E+02   sg13g2_sdfrbpq_1
+      546 1.49E+04   sg13g2_dlhrq_1
+        2   58.06   sg13g2_dlygate4sd3_1
+       44  1.2E+03   sg13g2_lgcp_1
+   Chip area for module '\\bp_top': 101584.287000
+"""
+
+
+def test_synthesis_cells_known_answer():
+    found = flow_reports.synthesis_cells(SYNTH_STAT)
+    assert found == {"flip_flops": 557, "latches": 546, "clock_gates": 44, "cell_area_um2": 101584.287}
+
+
+def test_synthesis_delay_cells_are_not_latches():
+    found = flow_reports.synthesis_cells(SYNTH_STAT.replace("546 1.49E+04   sg13g2_dlhrq_1", "1 1 sg13g2_inv_1"))
+    assert found["latches"] == 0 and found["flip_flops"] == 557
+
+
+@pytest.mark.parametrize("text", ["", SYNTH_STAT.replace("bp_top': 101584.287000", "other': 5"),
+                                  SYNTH_STAT.replace("sg13g2_dfrbpq_1", "sg13g2_inv_2").replace("sg13g2_sdfrbpq_1", "sg13g2_inv_4")])
+def test_garbled_synthesis_report_fails(text):
+    with pytest.raises(FlowError):
+        flow_reports.synthesis_cells(text)
