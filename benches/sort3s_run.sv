@@ -34,9 +34,9 @@ module sort3s_run;
     initial force u_sort.chk_fail = 1'b0;
 
     bp_sort3s u_sort (
-        .clk(clk), .rst_n(rst_n), .counts(counts), .new_v(new_v), .new_k(new_k), .m_start(1'b0), .m_num('0),
-        .m_den('0), .m_done(), .m_val(), .start(start), .done(done), .fail(sort_fail), .stale_any(stale_any),
-        .lut_we(lut_we), .lut_cells(lut_cells), .lut_place(lut_place)
+        .clk(clk), .rst_n(rst_n), .counts(counts), .new_v(new_v), .new_k(new_k), .new_count(counts[new_k]),
+        .m_start(1'b0), .m_num('0), .m_den('0), .m_done(), .m_val(), .start(start), .done(done),
+        .fail(sort_fail), .stale_any(stale_any), .lut_we(lut_we), .lut_cells(lut_cells), .lut_place(lut_place)
     );
 
     bp_lut u_lut (

@@ -328,7 +328,7 @@ and P1 to P6.
      - serious
      - A sort of about 1,000 cycles would make `top` about 4.9 us.
      - Stage 1 ranks each count as it is stored, in the background; the program after the last current is
-       63 cycles.
+       65 cycles.
      - `top` starts its ramp where it did; ``tests/test_top_post.py`` runs the logic alone on top's
        sequence at the ring's slowest and fastest and needs CAL_DONE at least 8 cycles before the ramp.
    * - P3

@@ -33,7 +33,7 @@ Almost all of the logic's registers are idle in conversion. We therefore run onl
 clock:
 
 - the reset synchroniser and the CAL_START synchroniser and edge detector,
-- CNT_RDATA,
+- CNT_RDATA, through a clock gate held open (see the timing),
 - the D register, which launches into the drivers' latches half a period before they close, so its
   clock must not carry the gated tree's latency,
 - the two flops that hold the gate enables for one more cycle.
@@ -107,8 +107,8 @@ The divider starts past the quotient's leading zero bits, so a current takes 1 +
 a count of L bits, rounded up: 8 cycles at 850, 10 at 50, 13 at 1. A count written at one edge goes into
 the divider at once when nothing waits, and its current is in the file 9 to 14 cycles after the write
 (``idle_write_cycles`` of the ``idle_write`` case for counts 850, 1, 2047 and 52). Fourteen counts written
-on successive clocks are divided and ranked within 161 to 239 cycles (``div_cycles`` of
-``benches/sort3s_run.sv``).
+on successive clocks are divided and ranked within 175 to 253 cycles (``div_cycles`` of
+``benches/sort3s_run.sv`` for the three count sets of ``tests/test_rtl.py``'s cycle test).
 
 Calibration sequence
 --------------------
@@ -160,7 +160,8 @@ Sort and LUT
 
 ``bp_sort3s`` follows the reference in ``measure/sort3s.py``, with the same tie rules. One ALU does every
 add, subtract and compare of the sort: 28 bits in two halves, the low half and its carry in one cycle
-and the high half in the next, each half reading its operands itself. A compare is a subtraction whose
+and the high half in the next. The low halves of the file operands are read into registers in the cycle
+before the low half is added, and the high halves while it is added. A compare is a subtraction whose
 sign and zero are registered. The ALU takes one op a cycle.
 
 ===== ============================================================================= ========================================
@@ -183,11 +184,22 @@ currents.
 
 The sort program is a table of ops on the program counter: the seven pair sums, the 21 compares of
 stage 2, the check, the group sums and their three compares, the total, the
-two signs of r, and the seven LUT places. Each op is decoded, registered, and its cells looked up
-through ``perm`` before its low half, so a result can be read four cycles after its op is decoded and a
-compare's verdict acts four cycles after it; the table places each op no earlier. With fresh currents
-a sort takes 65 cycles from start to done, whatever the counts (``sort_cycles`` of
-``benches/sort3s_run.sv``).
+two signs of r, and the seven LUT places. An op passes five stages:
+
+===== ==========================================================================
+stage work
+===== ==========================================================================
+I     decoded from the program counter, registered
+Q     its cells looked up through ``perm`` (and the stage-2 ranks), one-hot
+R     low halves of its file operands read; a LUT place written
+L     low half and carry added from the registers or the accumulator; high halves read
+H     high half added; a sum written, a compare's sign and zero registered
+===== ==========================================================================
+
+So an op can read the sum of an op issued four cycles before it, take the accumulator of an op issued
+two cycles before it, and act on a verdict five cycles after the compare was issued. The table places
+each op no earlier. With fresh currents a sort takes 68 cycles from start to done, whatever the counts
+(``sort_cycles`` of ``benches/sort3s_run.sv``).
 
 The median check reads only four counts: with ``perm`` in order, every count lies between the largest
 and the smallest, so ``|c - median| <= median / 5`` for all fourteen is ``5 cmax <= 3 med2`` and
@@ -205,18 +217,23 @@ Every path must fit one 4 ns period at the kit's slow library (1.08 V, 125 C) wi
 room for wires. The flow's setup slack (row ``flow_setup``) judges it. The paths that were longer, and
 how they were cut:
 
-- Each ALU half adds at most 15 bits, from operands picked by one-hot selects, so no select fans out
-  through a tree of buffers.
+- Each ALU half adds at most 15 bits, from registers, and the file operands are read in the cycle before,
+  by one-hot selects, so neither the read nor the add shares a cycle with the other.
 - A compare's zero is the equality of its operands, registered by halves, not a detection on the sum.
 - The program's decode is registered before the rank and position lookups.
-- Stage 1 moves its cell in one step at the end of the scan instead of taking it out as it picks it.
+- Stage 1 moves its cell in one step at the end of the scan instead of taking it out as it picks it, and
+  the cell's position in ``perm`` is registered during the scan.
+- CNT_RDATA's register is clocked through a clock gate held open. The gated count file needs a hold
+  delay on CNT_ADDR, and the gate's delay moves the read register's edge later by about as much.
 - A read through a latch file borrows the time its data takes to reach the open latch. The sort
-  program reads no current-file entry in the cycle after it writes it, and stage 1 drops every compare
-  of a count stored at the edge before, so the SDC gives paths from the current file, and from the count
-  file into the ALU, two cycles. Both logic benches and ``benches/sort3s_run.sv`` include
-  ``benches/file_reads.svh``, which fails a run on any such read.
-- ``bp_div`` forms t - d, t - 2d and t - 3d at once and keeps the largest that does not borrow, with 3d
-  registered in its first cycle.
+  program reads no entry of the current or count file in the cycle after it is written, stage 1 drops
+  every compare of a count stored at the edge before, and the divider takes such a count from the
+  count file's data register, so the SDC gives paths from both files into ``bp_sort3s`` two cycles.
+  Both logic benches and ``benches/sort3s_run.sv`` include ``benches/file_reads.svh``, which fails a run
+  on any such read by the program.
+- ``bp_div`` forms t - d, t - 2d and t - 3d at once and keeps the largest that does not borrow. Its first
+  cycle registers 3d and takes a reciprocal's start from the registered divisor, so the divisor's
+  multiplexer ends at a register.
 - The falling-edge window state reaches the rising domain through registers (see the window).
 - A port write of M on the start edge goes into the run's registers first, and the zero test is made
   from them a cycle later, so no port input reaches the run's enables within a cycle.

@@ -52,15 +52,17 @@ set_output_delay -clock CLK -max 1.0 [get_ports {CAL_DONE CAL_ERR CNT_RDATA[*]}]
 set_output_delay -clock CLK -min 0.0 [get_ports {CAL_DONE CAL_ERR CNT_RDATA[*]}]
 
 # LATCH FILES
-# The current file is read only by the sort program, which reads no entry in the cycle after writing
-# it (the logic benches count such reads), so paths from its latches have two cycles. Stage 1 reads
-# counts while they are written, but drops every compare of a count stored at the edge before, so
-# paths from the count file into the ALU have two cycles; the divider and the count port read it
-# in one.
+# The sort block reads no entry of the current or count file in the cycle after it is written (the
+# logic benches count such reads), so paths from their latches into it have two cycles. Stage 1 may
+# read a count stored at the edge before and drops that compare, and the divider takes such a count
+# from the file's data register. The count port reads the count file in one cycle.
 set cur_latches   [get_cells -regexp {u_sort\.u_cur\..*u_latch}]
 set count_latches [get_cells -regexp {u_cal\.u_counts\..*u_latch}]
-set alu_low       [get_cells -regexp {u_sort\.lo.*}]
+set sort_regs     {}
+foreach cell [all_registers -cells] {
+    if {[string match {u_sort.*} [get_full_name $cell]]} { lappend sort_regs $cell }
+}
 set_multicycle_path -setup 2 -from $cur_latches
 set_multicycle_path -hold 1 -from $cur_latches
-set_multicycle_path -setup 2 -from $count_latches -to $alu_low
-set_multicycle_path -hold 1 -from $count_latches -to $alu_low
+set_multicycle_path -setup 2 -from $count_latches -to $sort_regs
+set_multicycle_path -hold 1 -from $count_latches -to $sort_regs

@@ -33,6 +33,7 @@ module bp_cal #(
     // bp_sort3s
     output logic [13:0][10:0] counts,
     output logic              new_v,      // count new_k stored at the last edge
+    output logic [10:0]       new_count,  // that count, from the file's data register
     output logic [3:0]        new_k,
     output logic              m_start,
     input  logic              m_done,
@@ -81,7 +82,8 @@ module bp_cal #(
     assign cnt_we  = port_wr ? (14'd1 << cnt_addr) : meas_wr ? (14'd1 << mcell) : 14'd0;
 
     bp_file #(.W(11)) u_counts (
-        .clk(gclk), .rst_n(rst_n), .we(cnt_we), .wdata(port_wr ? cnt_wdata : ms_count[10:0]), .q(counts)
+        .clk(gclk), .rst_n(rst_n), .we(cnt_we), .wdata(port_wr ? cnt_wdata : ms_count[10:0]), .q(counts),
+        .last(new_count)
     );
 
     assign dis     = sel;
@@ -96,7 +98,13 @@ module bp_cal #(
         else        cs <= {cs[1:0], cal_start};
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The read register is clocked through a gate held open. The gate's delay moves its edge later,
+    // to where the address arrives through the hold delay that the gated count file puts on it.
+    logic rclk;
+
+    sg13g2_lgcp_1 u_cg_rdata (.GCLK(rclk), .CLK(clk), .GATE(1'b1));
+
+    always_ff @(posedge rclk or negedge rst_n) begin
         if (!rst_n) cnt_rdata <= '0;
         else if (cnt_addr < 4'd14) cnt_rdata <= counts[cnt_addr];
         else if (cnt_addr == 4'd14) cnt_rdata <= {4'b0000, m_reg};

@@ -15,14 +15,15 @@ module bp_div (
     // Numerator bits leave q at the top and quotient bits enter at the bottom, two a cycle, after a
     // first cycle that registers 3d. A reciprocal starts past the leading numerator bits that stay
     // below den, a single one loaded as the first remainder: den of bit length L needs 24 - L
-    // quotient bits, rounded up to even. The last step's quotient is passed on before it is
-    // registered, so that the next division starts on the same edge.
+    // quotient bits, rounded up to even. That start is taken from the registered den in the first
+    // cycle, so den's multiplexer ends at a register. The last step's quotient is passed on before
+    // it is registered, so that the next division starts on the same edge.
     logic [23:0] q;
     logic [10:0] rem;
     logic [10:0] d1;
     logic [12:0] d3;
     logic [3:0]  left;       // two-bit steps still to go
-    logic        first;
+    logic        first, recip_q;
 
     // START
     logic [23:0] q0;
@@ -33,15 +34,12 @@ module bp_div (
         q0    = '0;
         rem0  = '0;
         left0 = 4'd12;
-        if (!recip) begin
-            q0    = {num, 10'b0};
-            left0 = 4'd7;
-        end else if (den[10] || den[9]) begin rem0 = 11'd256; left0 = 4'd7;  end
-        else if (den[8] || den[7])      begin rem0 = 11'd64;  left0 = 4'd8;  end
-        else if (den[6] || den[5])      begin rem0 = 11'd16;  left0 = 4'd9;  end
-        else if (den[4] || den[3])      begin rem0 = 11'd4;   left0 = 4'd10; end
-        else if (den[2])                begin rem0 = 11'd1;   left0 = 4'd11; end
-        else                                  q0   = 24'h400000;
+        if (d1[10] || d1[9])      begin rem0 = 11'd256; left0 = 4'd7;  end
+        else if (d1[8] || d1[7])  begin rem0 = 11'd64;  left0 = 4'd8;  end
+        else if (d1[6] || d1[5])  begin rem0 = 11'd16;  left0 = 4'd9;  end
+        else if (d1[4] || d1[3])  begin rem0 = 11'd4;   left0 = 4'd10; end
+        else if (d1[2])           begin rem0 = 11'd1;   left0 = 4'd11; end
+        else                            q0   = 24'h400000;
     end
 
     // TWO-BIT STEP
@@ -66,19 +64,26 @@ module bp_div (
             rem   <= '0;
             d1    <= '0;
             d3    <= '0;
-            left  <= '0;
-            first <= 1'b0;
-            busy  <= 1'b0;
+            left    <= '0;
+            first   <= 1'b0;
+            recip_q <= 1'b0;
+            busy    <= 1'b0;
         end else if (start) begin
-            q     <= q0;
-            rem   <= rem0;
-            d1    <= den;
-            left  <= left0;
-            first <= 1'b1;
-            busy  <= 1'b1;
+            q       <= {num, 10'b0};
+            rem     <= '0;
+            d1      <= den;
+            left    <= 4'd7;
+            first   <= 1'b1;
+            recip_q <= recip;
+            busy    <= 1'b1;
         end else if (busy && first) begin
             d3    <= {2'b00, d1} + {1'b0, d1, 1'b0};
             first <= 1'b0;
+            if (recip_q) begin
+                q    <= q0;
+                rem  <= rem0;
+                left <= left0;
+            end
         end else if (busy) begin
             rem  <= rem2;
             q    <= {q[21:0], digit};

@@ -8,7 +8,8 @@ module bp_file #(
     input  logic               rst_n,
     input  logic [13:0]        we,      // entry written at the next edge
     input  logic [W-1:0]       wdata,
-    output logic [13:0][W-1:0] q
+    output logic [13:0][W-1:0] q,
+    output logic [W-1:0]       last     // the data of the last write, a register
 );
     // The data is registered at the edge that ends the write cycle, and the entry's latches are open
     // while the clock is high after that edge. A write is therefore seen from the next cycle on, as
@@ -16,6 +17,8 @@ module bp_file #(
     // only for a write.
     logic [W-1:0] wq;
     logic         wclk;
+
+    assign last = wq;
 
     sg13g2_lgcp_1 u_cg_data (.GCLK(wclk), .CLK(clk), .GATE(we != 14'd0));
 

@@ -21,7 +21,7 @@ module bp_lut (
 
     bp_file #(.W(3)) u_places (
         .clk(lut_clk), .rst_n(rst_n), .we(we ? cells : 14'd0),
-        .wdata(place), .q(place_of)
+        .wdata(place), .q(place_of), .last()
     );
 
     always_ff @(posedge lut_clk or negedge rst_n) begin

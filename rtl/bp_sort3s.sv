@@ -7,6 +7,7 @@ module bp_sort3s (
     input  logic [13:0][10:0] counts,
     input  logic              new_v,       // count new_k stored at the last edge
     input  logic [3:0]        new_k,
+    input  logic [10:0]       new_count,   // count new_k, from a register
     input  logic              m_start,     // the probe's M, floor(m_num / m_den)
     input  logic [13:0]       m_num,
     input  logic [10:0]       m_den,       // held until m_done
@@ -45,7 +46,7 @@ module bp_sort3s (
 
     assign cnt_new = new_v ? onehot(new_k) : 14'd0;
 
-    bp_file #(.W(25)) u_cur (.clk(clk), .rst_n(rst_n), .we(cur_we), .wdata(cur_wdata), .q(cur));
+    bp_file #(.W(25)) u_cur (.clk(clk), .rst_n(rst_n), .we(cur_we), .wdata(cur_wdata), .q(cur), .last());
 
     typedef enum logic [0:0] {S1_IDLE, S1_SCAN} s1_state_t;
     typedef enum logic [1:0] {P_IDLE, P_WAIT, P_RUN} prog_state_t;
@@ -98,7 +99,8 @@ module bp_sort3s (
 
     bp_div u_div (
         .clk(clk), .rst_n(rst_n), .start(go_m || go_cur), .recip(!go_m), .num(m_num),
-        .den(go_m ? m_den : counts[go_cell]), .busy(dv_busy), .last(dv_last), .quo(dv_quo)
+        .den(go_m ? m_den : (new_v && go_cell == new_k) ? new_count : counts[go_cell]), .busy(dv_busy),
+        .last(dv_last), .quo(dv_quo)
     );
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -135,12 +137,14 @@ module bp_sort3s (
     end
 
     // SHARED ALU
-    // One adder of 28 bits in two halves, for sums, differences and compares alike: the low half
-    // and its carry in one cycle, the high half in the next, when a sum is written or a compare's
-    // sign and zero are registered. Each half reads its operands itself, so an op must not read
-    // what the op issued one cycle before writes. An op is decoded, registered, and its cells looked
-    // up before its low half: a result can be read four cycles after its op is decoded, and a
-    // compare's verdict acts four cycles after it.
+    // One adder of 28 bits in two halves, for sums, differences and compares alike. An op is
+    // decoded and registered, its cells are looked up (Q), the low halves of its file operands are
+    // read (R), the low half and its carry are added while the high halves are read (L), and the
+    // high half is added (H), when a sum is written or a compare's sign and zero are registered. An
+    // op must not read a file entry written at the edge before, so an op issued at pc can read the
+    // sum of an op issued at pc - 4 or earlier, and its verdict acts five cycles after it. The
+    // accumulator is read at L and H, as its halves are needed, so an op can take the accumulator
+    // of the op two cycles before it, but not of the op just before it.
     localparam logic [2:0] A_CUR = 3'd0, A_CNT = 3'd1, A_KEY = 3'd2, A_ACC = 3'd3, A_ACC2 = 3'd4;
     localparam logic [2:0] B_CUR = 3'd0, B_CUR8 = 3'd1, B_CNT = 3'd2, B_CNT4 = 3'd3, B_KEY = 3'd4,
                            B_ACC2 = 3'd5;
@@ -164,34 +168,13 @@ module bp_sort3s (
         for (int k = 0; k < 14; k++) if (pick[k]) index_of = index_of | 4'(k);
     endfunction
 
-    function automatic logic [27:0] a_operand(input logic [2:0] sel, input logic [13:0] pick);
-        case (sel)
-            A_CUR:   a_operand = {3'd0, cur_at(pick)};
-            A_CNT:   a_operand = {17'd0, count_at(pick)};
-            A_KEY:   a_operand = {13'd0, count_at(pick), ~index_of(pick)};
-            A_ACC:   a_operand = acc;
-            default: a_operand = {acc[26:0], 1'b0};
-        endcase
-    endfunction
-
-    function automatic logic [27:0] b_operand(input logic [2:0] sel, input logic [13:0] pick);
-        case (sel)
-            B_CUR:   b_operand = {3'd0, cur_at(pick)};
-            B_CUR8:  b_operand = {cur_at(pick), 3'd0};
-            B_CNT:   b_operand = {17'd0, count_at(pick)};
-            B_CNT4:  b_operand = {15'd0, count_at(pick), 2'd0};
-            B_KEY:   b_operand = {13'd0, count_at(pick), ~index_of(pick)};
-            default: b_operand = {acc[26:0], 1'b0};
-        endcase
-    endfunction
-
     // issue
     logic [1:0]  i_op;
     logic [2:0]  i_asel, i_bsel;
     logic        i_sub, i_acc, i_s1, i_zero_chk, i_b_cell;
     logic [2:0]  i_place;
 
-    // decoded op, registered before its cells are looked up
+    // Q: decoded op, registered before its cells are looked up
     logic [1:0]  q_op, q_amode, q_bmode;
     logic [2:0]  q_asel, q_bsel, q_place;
     logic        q_sub, q_acc, q_s1, q_zero_chk, q_b_cell, q_acomp, q_bcomp, q_tag;
@@ -199,34 +182,67 @@ module bp_sort3s (
     logic [2:0]  q_apair, q_bpair;
     logic [3:0]  q_pa, q_pb;
 
-    // low half
-    logic [1:0]  l_op;
-    logic [2:0]  l_asel, l_bsel;
-    logic        l_sub, l_acc, l_s1, l_zero_chk, l_tag;
-    logic [13:0] l_ia, l_ib;         // cells, one-hot
-    logic [2:0]  l_place;
-    logic [27:0] l_a, l_b;
+    // R: cells, one-hot
+    logic [1:0]  r_op;
+    logic [2:0]  r_asel, r_bsel;
+    logic        r_sub, r_acc, r_s1, r_zero_chk, r_tag;
+    logic [13:0] r_ia, r_ib;
+    logic [2:0]  r_place;
+    logic [14:0] r_a, r_b;
+    logic [24:0] r_cur_a, r_cur_b;
 
-    // high half
+    // L: low half
+    logic [1:0]  l_op;
+    logic [1:0]  l_aacc;             // A is the accumulator (bit 0), shifted by one (bit 1)
+    logic        l_bacc;             // B is the accumulator shifted by one
+    logic        l_acur;             // A's high half is a current
+    logic [1:0]  l_bcur;             // B's high half is a current (bit 0), times eight (bit 1)
+    logic        l_sub, l_acc, l_s1, l_zero_chk, l_tag, l_skip;
+    logic [3:0]  l_wa, l_wb;         // the cells, A's written
+    logic [14:0] fa_lo, fb_lo;
+    logic [14:0] l_a, l_b;
+    logic [24:0] l_cur_a, l_cur_b;
+
+    // H: high half
     logic [1:0]  h_op;
-    logic [2:0]  h_asel, h_bsel;
+    logic [1:0]  h_aacc;
+    logic        h_bacc;
     logic        h_sub, h_acc, h_s1, h_skip, h_tag, h_eq_lo;
-    logic [13:0] h_ia, h_ib;
+    logic [3:0]  h_wa;
+    logic [9:0]  fa_hi;
+    logic [12:0] fb_hi;
     logic [15:0] lo;                 // low half with its carry
-    logic [27:0] h_a, h_b;
-    logic [12:0] hi;
+    logic [12:0] h_a, h_b, hi;
     logic [27:0] sum;
 
     // verdict
     logic        f_v, f_neg, f_zero;
 
-    // always_comb, not assign: the operand functions read the files
+    // file reads, low halves at R and high halves at L; always_comb, as the functions read the files
     always_comb begin
-        l_a = a_operand(l_asel, l_ia);
-        l_b = b_operand(l_bsel, l_ib);
-        h_a = a_operand(h_asel, h_ia);
-        h_b = b_operand(h_bsel, h_ib);
+        r_cur_a = cur_at(r_ia);
+        r_cur_b = cur_at(r_ib);
+        case (r_asel)
+            A_CUR:   r_a = r_cur_a[14:0];
+            A_CNT:   r_a = {4'd0, count_at(r_ia)};
+            default: r_a = {count_at(r_ia), ~index_of(r_ia)};     // A_KEY, or the accumulator at L
+        endcase
+        case (r_bsel)
+            B_CUR:   r_b = r_cur_b[14:0];
+            B_CUR8:  r_b = {r_cur_b[11:0], 3'd0};
+            B_CNT:   r_b = {4'd0, count_at(r_ib)};
+            B_CNT4:  r_b = {2'd0, count_at(r_ib), 2'd0};
+            default: r_b = {count_at(r_ib), ~index_of(r_ib)};     // B_KEY
+        endcase
+        l_cur_a = cur_at(onehot(l_wa));
+        l_cur_b = cur_at(onehot(l_wb));
     end
+
+    // the accumulator, or the operands read
+    assign l_a = l_aacc[0] ? acc[14:0] : l_aacc[1] ? {acc[13:0], 1'b0} : fa_lo;
+    assign l_b = l_bacc ? {acc[13:0], 1'b0} : fb_lo;
+    assign h_a = h_aacc[0] ? acc[27:15] : h_aacc[1] ? acc[26:14] : {3'd0, fa_hi};
+    assign h_b = h_bacc ? acc[26:14] : fb_hi;
 
     always_comb begin
         q_apair = (q_amode == M_RANK) ? r2[q_aval[2:0]] : q_aval[2:0];
@@ -235,17 +251,17 @@ module bp_sort3s (
         q_pb    = (q_bmode == M_FIX) ? q_bval : q_bcomp ? 4'd13 - 4'(q_bpair) : 4'(q_bpair);
     end
 
-    assign hi  = h_a[27:15] + (h_sub ? ~h_b[27:15] : h_b[27:15]) + 13'(lo[15]);
+    assign hi  = h_a + (h_sub ? ~h_b : h_b) + 13'(lo[15]);
     assign sum = {hi, lo[14:0]};
 
     // writes of the divider and of the ALU
-    assign sort_we   = (h_op == OP_ADD && !h_acc) ? h_ia : 14'd0;
+    assign sort_we   = (h_op == OP_ADD && !h_acc) ? onehot(h_wa) : 14'd0;
     assign cur_we    = sort_we | (keep ? onehot(dv_cell) : 14'd0);
     assign cur_wdata = (h_op == OP_ADD && !h_acc) ? sum[24:0] : {2'b00, dv_quo};
 
-    assign lut_we    = (l_op == OP_LUT);
-    assign lut_cells = l_ia | l_ib;
-    assign lut_place = l_place;
+    assign lut_we    = (r_op == OP_LUT);
+    assign lut_cells = r_ia | r_ib;
+    assign lut_place = r_place;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -265,28 +281,44 @@ module bp_sort3s (
             q_tag      <= 1'b0;
             q_aval     <= '0;
             q_bval     <= '0;
-            l_tag      <= 1'b0;
-            h_tag      <= 1'b0;
-            h_eq_lo    <= 1'b0;
+            r_op       <= OP_NONE;
+            r_asel     <= A_CUR;
+            r_bsel     <= B_CUR;
+            r_sub      <= 1'b0;
+            r_acc      <= 1'b0;
+            r_s1       <= 1'b0;
+            r_zero_chk <= 1'b0;
+            r_tag      <= 1'b0;
+            r_ia       <= '0;
+            r_ib       <= '0;
+            r_place    <= '0;
             l_op       <= OP_NONE;
-            l_asel     <= A_CUR;
-            l_bsel     <= B_CUR;
+            l_aacc     <= '0;
+            l_bacc     <= 1'b0;
             l_sub      <= 1'b0;
             l_acc      <= 1'b0;
             l_s1       <= 1'b0;
             l_zero_chk <= 1'b0;
-            l_ia       <= '0;
-            l_ib       <= '0;
-            l_place    <= '0;
+            l_tag      <= 1'b0;
+            l_acur     <= 1'b0;
+            l_bcur     <= '0;
+            l_skip     <= 1'b0;
+            l_wa       <= '0;
+            l_wb       <= '0;
+            fa_lo      <= '0;
+            fb_lo      <= '0;
             h_op       <= OP_NONE;
-            h_asel     <= A_CUR;
-            h_bsel     <= B_CUR;
+            h_aacc     <= '0;
+            h_bacc     <= 1'b0;
             h_sub      <= 1'b0;
             h_acc      <= 1'b0;
             h_s1       <= 1'b0;
             h_skip     <= 1'b0;
-            h_ia       <= '0;
-            h_ib       <= '0;
+            h_tag      <= 1'b0;
+            h_eq_lo    <= 1'b0;
+            h_wa       <= '0;
+            fa_hi      <= '0;
+            fb_hi      <= '0;
             lo         <= '0;
             acc        <= '0;
             f_v        <= 1'b0;
@@ -310,35 +342,54 @@ module bp_sort3s (
             q_aval     <= a_val;
             q_bval     <= b_val;
 
-            l_op       <= q_op;
-            l_asel     <= q_asel;
-            l_bsel     <= q_bsel;
-            l_sub      <= q_sub;
-            l_acc      <= q_acc;
-            l_s1       <= q_s1;
-            l_zero_chk <= q_zero_chk;
-            l_tag      <= q_tag;
-            l_ia       <= onehot(perm[q_pa]);
-            l_ib       <= onehot(q_b_cell ? s1_k : perm[q_pb]);
-            l_place    <= q_place;
+            r_op       <= q_op;
+            r_asel     <= q_asel;
+            r_bsel     <= q_bsel;
+            r_sub      <= q_sub;
+            r_acc      <= q_acc;
+            r_s1       <= q_s1;
+            r_zero_chk <= q_zero_chk;
+            r_tag      <= q_tag;
+            r_ia       <= onehot(perm[q_pa]);
+            r_ib       <= onehot(q_b_cell ? s1_k : perm[q_pb]);
+            r_place    <= q_place;
 
-            h_op   <= (l_op == OP_LUT) ? OP_NONE : l_op;
-            h_asel <= l_asel;
-            h_bsel <= l_bsel;
-            h_sub  <= l_sub;
-            h_acc  <= l_acc;
-            h_s1   <= l_s1;
-            h_skip <= ((unranked | cnt_new | onehot(s1_k)) & l_ia) != 14'd0;
-            h_tag  <= l_tag;
-            h_eq_lo <= (l_a[14:0] == l_b[14:0]);
-            h_ia   <= l_ia;
-            h_ib   <= l_ib;
-            lo     <= {1'b0, l_a[14:0]} + {1'b0, l_sub ? ~l_b[14:0] : l_b[14:0]} + 16'(l_sub);
+            // A stage-1 compare is dropped if it reads its own cell, a cell not ranked, or a count
+            // stored at the edge before.
+            l_op       <= (r_op == OP_LUT) ? OP_NONE : r_op;
+            l_aacc     <= {r_asel == A_ACC2, r_asel == A_ACC};
+            l_bacc     <= (r_bsel == B_ACC2);
+            l_sub      <= r_sub;
+            l_acc      <= r_acc;
+            l_s1       <= r_s1;
+            l_zero_chk <= r_zero_chk;
+            l_tag      <= r_tag;
+            l_skip     <= (((unranked | onehot(s1_k)) & r_ia) | (cnt_new & (r_ia | r_ib))) != 14'd0;
+            l_acur     <= (r_asel == A_CUR);
+            l_bcur     <= {r_bsel == B_CUR8, r_bsel == B_CUR};
+            l_wa       <= index_of(r_ia);
+            l_wb       <= index_of(r_ib);
+            fa_lo      <= r_a;
+            fb_lo      <= r_b;
+
+            h_op    <= l_op;
+            h_aacc  <= l_aacc;
+            h_bacc  <= l_bacc;
+            h_sub   <= l_sub;
+            h_acc   <= l_acc;
+            h_s1    <= l_s1;
+            h_skip  <= l_skip;
+            h_tag   <= l_tag;
+            h_eq_lo <= (l_a == l_b);
+            h_wa    <= l_wa;
+            fa_hi   <= l_acur ? l_cur_a[24:15] : 10'd0;
+            fb_hi   <= l_bcur[1] ? l_cur_b[24:12] : l_bcur[0] ? {3'd0, l_cur_b[24:15]} : 13'd0;
+            lo      <= {1'b0, l_a} + {1'b0, l_sub ? ~l_b : l_b} + 16'(l_sub);
 
             if (h_op == OP_ADD && h_acc) acc <= sum;
             f_v    <= (h_op == OP_CMP) && !h_s1;
             f_neg  <= sum[27];
-            f_zero <= h_eq_lo && (h_a[27:15] == h_b[27:15]);   // compares subtract: zero is A == B
+            f_zero <= h_eq_lo && (h_a == h_b);   // compares subtract: zero is A == B
         end
     end
 
@@ -364,9 +415,11 @@ module bp_sort3s (
     assign s1_issue   = (s1_st == S1_SCAN) && (s1_p != 4'd14) && !s1_end;
     assign s1_to      = s1_hit ? s1_vp : 4'd14;
 
-    always_comb begin
-        s1_from = '0;
-        for (int i = 0; i < 14; i++) if (perm[i] == s1_k) s1_from = 4'(i);
+    // The cell's position is registered: perm and s1_k hold through a scan, and the first verdict
+    // comes five cycles after the cell is taken.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) s1_from <= '0;
+        else for (int i = 0; i < 14; i++) if (perm[i] == s1_k) s1_from <= 4'(i);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -425,7 +478,7 @@ module bp_sort3s (
     // second. Stage 2 ranks the pairs by (sum, j) from all 21 compares. Group m holds the pairs of
     // stage-2 ranks m and 6 - m, and its sum goes into the slot of rank m. The table below issues
     // one op a cycle, each once its operands are written.
-    localparam logic [6:0] PC_END = 7'd63;    // the last LUT place is written at the next edge
+    localparam logic [6:0] PC_END = 7'd65;    // the last LUT place is written at the next edge
 
     logic [6:0]      pc;
     logic            chk_fail;
@@ -476,7 +529,7 @@ module bp_sort3s (
     assign m_g2 = 3'(g2);
     assign m_g3 = 3'(g3);
     assign rk_issue   = rank_pair(5'(pc - 7'd7));
-    assign rk_verdict = rank_pair(5'(pc - 7'd11));
+    assign rk_verdict = rank_pair(5'(pc - 7'd12));
 
     task automatic alu(input logic [1:0] op, input logic [2:0] asel, input logic [2:0] bsel,
                        input logic sub, input logic to_acc);
@@ -531,42 +584,43 @@ module bp_sort3s (
                 at_b(M_PAIR, {1'b0, rk_issue[5:3]}, 1'b1);
             end else begin
                 case (pc)
-                    7'd28, 7'd36: begin                                // med2 = c7 + c8
+                    // the check, on the accumulator, between the group sums
+                    7'd28, 7'd35: begin                                // med2 = c7 + c8
                         alu(OP_ADD, A_CNT, B_CNT, 1'b0, 1'b1);
                         at_a(M_FIX, 4'd6, 1'b0);
                         at_b(M_FIX, 4'd7, 1'b0);
                     end
                     7'd30: alu(OP_ADD, A_ACC, B_ACC2, 1'b0, 1'b1);    // 3 med2
-                    7'd33: begin                                       // 3 med2 - cmax
+                    7'd32: begin                                       // 3 med2 - cmax
                         alu(OP_ADD, A_ACC, B_CNT, 1'b1, 1'b1);
                         at_b(M_FIX, 4'd0, 1'b0);
                     end
-                    7'd35: begin                                       // above: 4 cmax > it
+                    7'd34: begin                                       // above: 4 cmax > it
                         alu(OP_CMP, A_ACC, B_CNT4, 1'b1, 1'b0);
                         at_b(M_FIX, 4'd0, 1'b0);
                     end
-                    7'd38: begin                                       // 2 med2 - cmin, cmin = 0
+                    7'd37: begin                                       // 2 med2 - cmin, cmin = 0
                         alu(OP_ADD, A_ACC2, B_CNT, 1'b1, 1'b1);
                         at_b(M_FIX, 4'd13, 1'b0);
                         i_zero_chk = 1'b1;
                     end
-                    7'd40: begin                                       // below: it > 4 cmin
+                    7'd39: begin                                       // below: it > 4 cmin
                         alu(OP_CMP, A_ACC, B_CNT4, 1'b1, 1'b0);
                         at_b(M_FIX, 4'd13, 1'b0);
                     end
 
                     // STAGE 3: group sums and their ranks, the total, the signs of r
-                    7'd32, 7'd34, 7'd37: begin
+                    7'd33, 7'd36, 7'd38: begin
                         alu(OP_ADD, A_CUR, B_CUR, 1'b0, 1'b0);
-                        at_a(M_RANK, (pc == 7'd32) ? 4'd0 : (pc == 7'd34) ? 4'd1 : 4'd2, 1'b1);
-                        at_b(M_RANK, (pc == 7'd32) ? 4'd6 : (pc == 7'd34) ? 4'd5 : 4'd4, 1'b1);
+                        at_a(M_RANK, (pc == 7'd33) ? 4'd0 : (pc == 7'd36) ? 4'd1 : 4'd2, 1'b1);
+                        at_b(M_RANK, (pc == 7'd33) ? 4'd6 : (pc == 7'd36) ? 4'd5 : 4'd4, 1'b1);
                     end
-                    7'd39, 7'd41, 7'd43: begin                         // g(b) - g(a)
+                    7'd40, 7'd42, 7'd43: begin                         // g(b) - g(a)
                         alu(OP_CMP, A_CUR, B_CUR, 1'b1, 1'b0);
-                        at_a(M_RANK, (pc == 7'd39) ? 4'd1 : 4'd2, 1'b1);
+                        at_a(M_RANK, (pc == 7'd40) ? 4'd1 : 4'd2, 1'b1);
                         at_b(M_RANK, (pc == 7'd43) ? 4'd1 : 4'd0, 1'b1);
                     end
-                    7'd42: begin
+                    7'd41: begin
                         alu(OP_ADD, A_CUR, B_CUR, 1'b0, 1'b1);
                         at_a(M_RANK, 4'd0, 1'b1);
                         at_b(M_RANK, 4'd1, 1'b1);
@@ -575,36 +629,36 @@ module bp_sort3s (
                         alu(OP_ADD, A_ACC, B_CUR, 1'b0, 1'b1);
                         at_b(M_RANK, (pc == 7'd44) ? 4'd2 : 4'd3, 1'b1);
                     end
-                    7'd48: begin                                       // 2 total + g(G1)
+                    7'd49: begin                                       // 2 total + g(G1)
                         alu(OP_ADD, A_ACC2, B_CUR, 1'b0, 1'b1);
                         at_b(M_RANK, {1'b0, m_g1}, 1'b1);
                     end
-                    7'd50: begin                                       // r > 0 before G3
+                    7'd51: begin                                       // r > 0 before G3
                         alu(OP_CMP, A_ACC, B_CUR8, 1'b1, 1'b0);
                         at_b(M_RANK, {1'b0, m_g1}, 1'b1);
                     end
-                    7'd51: begin                                       // 2 total
+                    7'd52: begin                                       // 2 total
                         alu(OP_ADD, A_ACC, B_CUR, 1'b1, 1'b1);
                         at_b(M_RANK, {1'b0, m_g1}, 1'b1);
                     end
-                    7'd53: begin                                       // 2 total + g(G2)
+                    7'd54: begin                                       // 2 total + g(G2)
                         alu(OP_ADD, A_ACC, B_CUR, 1'b0, 1'b1);
                         at_b(M_RANK, {1'b0, m_g2}, 1'b1);
                     end
-                    7'd55: begin                                       // r > 0 before G2
+                    7'd56: begin                                       // r > 0 before G2
                         alu(OP_CMP, A_ACC, B_CUR8, 1'b1, 1'b0);
                         at_b(M_RANK, {1'b0, m_g2}, 1'b1);
                     end
 
                     // LUT places, each once the order up to it is known
-                    7'd45, 7'd49, 7'd52, 7'd56, 7'd57, 7'd60, 7'd61: if (!chk_fail) begin
+                    7'd45, 7'd50, 7'd53, 7'd57, 7'd58, 7'd62, 7'd63: if (!chk_fail) begin
                         case (pc)
                             7'd45: begin i_place = 3'd4; m = 3'd3; end
-                            7'd49: begin i_place = 3'd1; m = m_g1; end
-                            7'd52: begin i_place = 3'd0; m = 3'd6 - m_g1; end      // r = 0: larger
-                            7'd56: begin i_place = 3'd2; m = pos3 ? m_g3 : 3'd6 - m_g3; end
-                            7'd57: begin i_place = 3'd3; m = pos3 ? 3'd6 - m_g3 : m_g3; end
-                            7'd60: begin i_place = 3'd5; m = pos5 ? m_g2 : 3'd6 - m_g2; end
+                            7'd50: begin i_place = 3'd1; m = m_g1; end
+                            7'd53: begin i_place = 3'd0; m = 3'd6 - m_g1; end      // r = 0: larger
+                            7'd57: begin i_place = 3'd2; m = pos3 ? m_g3 : 3'd6 - m_g3; end
+                            7'd58: begin i_place = 3'd3; m = pos3 ? 3'd6 - m_g3 : m_g3; end
+                            7'd62: begin i_place = 3'd5; m = pos5 ? m_g2 : 3'd6 - m_g2; end
                             default: begin i_place = 3'd6; m = pos5 ? 3'd6 - m_g2 : m_g2; end
                         endcase
                         i_op = OP_LUT;
@@ -645,21 +699,21 @@ module bp_sort3s (
             for (int m = 0; m < 7; m++) r2[m] <= r2_next[m];
 
             // a zero count fails; no count above 2047 reaches the file
-            if (l_zero_chk && count_at(l_ib) == 11'd0) chk_fail <= 1'b1;
+            if (l_zero_chk && fb_lo[10:0] == 11'd0) chk_fail <= 1'b1;
 
             if (p_st == P_RUN && f_v) begin
-                if (pc >= 7'd11 && pc <= 7'd31) begin
+                if (pc >= 7'd12 && pc <= 7'd32) begin
                     if (f_neg) rank[rk_verdict[5:3]] <= rank[rk_verdict[5:3]] + 1'b1;
                     else       rank[rk_verdict[2:0]] <= rank[rk_verdict[2:0]] + 1'b1;
                 end
                 case (pc)
                     7'd39: if (f_neg) chk_fail <= 1'b1;
                     7'd44: if (!f_neg && !f_zero) chk_fail <= 1'b1;
-                    7'd43: l01 <= (!f_neg && !f_zero) || (f_zero && gmin(2'd0) < gmin(2'd1));
-                    7'd45: l02 <= (!f_neg && !f_zero) || (f_zero && gmin(2'd0) < gmin(2'd2));
-                    7'd47: l12 <= (!f_neg && !f_zero) || (f_zero && gmin(2'd1) < gmin(2'd2));
-                    7'd54: pos3 <= f_neg;
-                    7'd59: pos5 <= !f_neg && !f_zero;
+                    7'd45: l01 <= (!f_neg && !f_zero) || (f_zero && gmin(2'd0) < gmin(2'd1));
+                    7'd47: l02 <= (!f_neg && !f_zero) || (f_zero && gmin(2'd0) < gmin(2'd2));
+                    7'd48: l12 <= (!f_neg && !f_zero) || (f_zero && gmin(2'd1) < gmin(2'd2));
+                    7'd56: pos3 <= f_neg;
+                    7'd61: pos5 <= !f_neg && !f_zero;
                     default: ;
                 endcase
             end

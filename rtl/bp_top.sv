@@ -60,6 +60,7 @@ module bp_top (
     logic [6:0]        periods, m_val;
     logic [11:0]       ms_count;
     logic [13:0][10:0] counts;
+    logic [10:0]       new_count;
     logic              m_start, m_done, sort_start, sort_done, sort_fail;
     logic [3:0]        new_k;
     logic [13:0]       lut_cells;
@@ -72,8 +73,8 @@ module bp_top (
         .start_edge(start_edge),
         .arm(arm), .periods(periods),
         .ms_done(ms_done), .ms_count(ms_count), .ms_ovf(ms_ovf), .ms_zero(ms_zero), .ms_tmo(ms_tmo),
-        .counts(counts), .new_v(new_v), .new_k(new_k), .m_start(m_start), .m_done(m_done), .m_val(m_val),
-        .sort_start(sort_start), .sort_done(sort_done), .sort_fail(sort_fail)
+        .counts(counts), .new_v(new_v), .new_k(new_k), .new_count(new_count), .m_start(m_start),
+        .m_done(m_done), .m_val(m_val), .sort_start(sort_start), .sort_done(sort_done), .sort_fail(sort_fail)
     );
 
     bp_meas u_meas (
@@ -82,7 +83,7 @@ module bp_top (
     );
 
     bp_sort3s u_sort (
-        .clk(gclk), .rst_n(rst_n), .counts(counts), .new_v(new_v), .new_k(new_k),
+        .clk(gclk), .rst_n(rst_n), .counts(counts), .new_v(new_v), .new_k(new_k), .new_count(new_count),
         .m_start(m_start), .m_num({N_TARGET, 3'b000}), .m_den(ms_count[10:0]), .m_done(m_done),
         .m_val(m_val), .start(sort_start), .done(sort_done), .fail(sort_fail), .stale_any(stale_any),
         .lut_we(lut_we), .lut_cells(lut_cells), .lut_place(lut_place)

@@ -72,9 +72,9 @@ def test_sort_takes_the_same_cycles_for_any_counts(sort_folder):
     cases = ([850 + k for k in range(14)], [1] * 14, [2047 - 97 * k for k in range(14)])
     runs = [rtl_sort.rtl_run(case, sort_folder) for case in cases]
     assert len({run["sort_cycles"] for run in runs}) == 1
-    # back to back, stage 1 ranks a count in 18 cycles at most (the pick, 14 positions, 3 of latency),
+    # back to back, stage 1 ranks a count in 19 cycles at most (the pick, 14 positions, 4 of latency),
     # and the divider keeps a current every 13 cycles at most
-    assert all(run["div_cycles"] <= 14 * 18 + 1 for run in runs)
+    assert all(run["div_cycles"] <= 14 * 19 + 1 for run in runs)
 
 
 def test_rtl_sort_rejects_garbled_output():

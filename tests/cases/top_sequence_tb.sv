@@ -1,4 +1,3 @@
-// Replays the top bench's input sequence on the logic alone, with a square OSC while OSCEN is high.
 `timescale 1ns / 1ps
 
 module top_sequence_tb;
@@ -7,7 +6,7 @@ module top_sequence_tb;
 
     logic [40:0] inputs [0:CYCLES-1];   // {RST_N, CAL_START, CAL_N, N_TARGET, CNT_ADDR, CNT_WDATA, CNT_WE, CODE}
     logic        clk = 1'b0;
-    logic        osc = 1'b0;
+    logic        osc = 1'b0;          // square while OSCEN is high
     logic [40:0] word = '0;
     wire  [31:0] out_high;
     wire  [28:0] out_low;
