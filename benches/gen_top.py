@@ -184,6 +184,7 @@ def deck(preload):
         "* Levels on a 0.1 ns grid: the output, status, read-back and every switch gate",
         "linearize " + " ".join(["v(IOUTP)", "v(IOUTN)"] + status + gates),
         "wrdata top_levels.dat " + " ".join(["v(IOUTP)", "v(IOUTN)"] + status + gates),
+        "rusage all",
         ".endc",
         ".end",
     ]
