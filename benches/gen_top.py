@@ -12,6 +12,10 @@ EDGE = 100e-12
 R_IN = 200
 USAGE = "usage: python3 benches/gen_top.py [FOLDER]  (writes benches/top.sp, or FOLDER/top.sp)"
 
+# Over the header's reltol 1e-4. A tolerance is loosened only while count_err and mask_err stay and
+# ramp_err_lsb moves by 0.005 LSB at most, at tt and at ss_cold, each measured.
+TOLERANCES = "reltol=1e-3 chgtol=1e-13"
+
 
 def input_nodes():
     """Node of each bit of bp_cosim's input vector, most significant first."""
@@ -171,6 +175,10 @@ def deck(preload):
     edges = ["v(lclk)", "v(losc)", "v(MUXEN_0)", "v(MUXEN_1)"]
     out += [
         ".save " + " ".join(edges + ["v(IOUTP)", "v(IOUTN)"] + status + gates),
+        "* Looser than the header: 63 % fewer iterations at tt and 65 % at ss_cold, the ramp's error within",
+        "* 0.002 LSB and no count or mask error. The ring's period moves by up to 0.7 % and jitters by about",
+        "* 0.5 %, so the counts here say nothing of the ring's accuracy.",
+        f".option {TOLERANCES}",
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
