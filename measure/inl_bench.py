@@ -184,6 +184,19 @@ def second_sweep(ip, i_n, natural_diff):
     return diff
 
 
+def binary_cells(natural_diff):
+    """The binary cells' currents from the natural sweep's differential output. A cell moved from IOUTN to
+    IOUTP raises IOUTP - IOUTN by twice its current. IOUTP alone is read inside the common-mode tail that
+    follows each switching, which the difference cancels."""
+    diff = np.asarray(natural_diff, float)
+    if diff.shape != (CODES,):
+        raise BenchError(f"the natural sweep has {diff.shape} samples, {CODES} were expected")
+    cells = (diff[[1 << k for k in range(BINARY)]] - diff[0]) / 2
+    if not np.all(np.isfinite(cells)) or np.any(cells <= 0):
+        raise BenchError(f"the binary cells read {cells}: each must raise the differential output")
+    return cells
+
+
 def window_phases(seed):
     """Where each count window starts within a half reference period: the probe's, then cells 0..13."""
     return np.random.default_rng(seed).random(HALF + 1)
@@ -229,7 +242,7 @@ def main():
     model_raw, model_cal = linearity.inl(model[:CODES]), linearity.inl(model[CODES:])
     model_err = model_sweep.inl_gap([model[:CODES], model[CODES:]], [raw, cal])
 
-    binary = natural_ip[[1 << k for k in range(BINARY)]] - natural_ip[0]
+    binary = binary_cells(raw)
     (folder / "inl_result.txt").write_text(
         "cells_uA " + " ".join(f"{c * 1e6:.4f}" for c in [*half, *binary]) + "\n"
         + "window_phases " + " ".join(f"{p:.4f}" for p in phases) + "\n"

@@ -110,6 +110,46 @@ def test_second_sweep_needs_the_shared_codes_to_match():
     inl_bench.second_sweep(moved, (ip[0] + i_n[0]) - moved, diff)
 
 
+def binary_sweep(common):
+    """A first sweep whose codes 1, 2, 4, 8 and 16 still carry a common-mode current on both outputs, and
+    the binary cells' currents."""
+    ip, i_n, _, natural = sweep_currents()
+    binary_codes = inl_bench.OFF + 1 + np.array([1, 2, 4, 8, 16])
+    ip, i_n = ip.copy(), i_n.copy()
+    ip[binary_codes] += common
+    i_n[binary_codes] += common
+    return ip, i_n, natural[[1, 2, 4, 8, 16]] - natural[0]
+
+
+def test_binary_cells_are_half_the_differential_step():
+    ip, i_n, binary = binary_sweep(0.0)
+    _, _, diff = inl_bench.first_sweep(ip, i_n)
+    assert diff[[1, 2, 4, 8, 16]] - diff[0] == pytest.approx(2 * binary, rel=1e-9)
+    assert inl_bench.binary_cells(diff) == pytest.approx(binary, rel=1e-9)
+
+
+def test_binary_cells_ignore_a_common_mode_tail():
+    """0.2 LSB of common mode on both sides: IOUTP alone reads every binary cell 0.2 LSB high."""
+    tail = 0.2 * 15.625e-6
+    ip, i_n, binary = binary_sweep(tail)
+    _, natural_ip, diff = inl_bench.first_sweep(ip, i_n)
+    assert inl_bench.binary_cells(diff) == pytest.approx(binary, rel=1e-9)
+    from_ioutp = natural_ip[[1, 2, 4, 8, 16]] - natural_ip[0]
+    assert from_ioutp - binary == pytest.approx([tail] * 5, rel=1e-6)
+
+
+def test_binary_cells_of_a_garbled_sweep_fail():
+    _, _, diff = inl_bench.first_sweep(*binary_sweep(0.0)[:2])
+    with pytest.raises(inl_bench.BenchError):
+        inl_bench.binary_cells(diff[1:])
+    with pytest.raises(inl_bench.BenchError):
+        inl_bench.binary_cells(-diff)              # outputs swapped
+    garbled = diff.copy()
+    garbled[4] = np.nan
+    with pytest.raises(inl_bench.BenchError):
+        inl_bench.binary_cells(garbled)
+
+
 def test_window_phases_follow_the_seed():
     first = inl_bench.window_phases(1)
     assert len(first) == inl_bench.HALF + 1
