@@ -34,6 +34,12 @@ OFF = HALF              # the all-off pattern follows the 14 half cells in the f
 SHARED_CODES = 32       # codes that switch the binary cells alone
 SAME_DRAW_LSB = 0.01    # largest difference of a shared code between the sweeps
 
+# The codes below SHARED_CODES have the same pattern in both orders, so the sorted sweep takes them from the
+# natural sweep. It starts at code 30, so that code 31 is reached by the same step as in the natural sweep,
+# and codes 30 and 31 check that both decks simulate the same draw. Code 31 reached from code 0 reads 0.03 LSB
+# apart, still settling from the larger step.
+SORTED_SWEEP = [SHARED_CODES - 2, SHARED_CODES - 1, *range(SHARED_CODES, CODES)]
+
 
 class BenchError(RuntimeError):
     """A simulation that failed or printed something this bench can't read."""
@@ -170,18 +176,23 @@ def first_sweep(ip, i_n):
 
 
 def second_sweep(ip, i_n, natural_diff):
-    """The sorted sweep's differential current, once its shared codes match the natural sweep's."""
+    """The sorted order's differential current at every code: the codes of SORTED_SWEEP from the sorted
+    sweep, the others from the natural sweep, once the codes that both hold match."""
     ip, i_n = np.asarray(ip, float), np.asarray(i_n, float)
-    if ip.shape != (CODES,) or i_n.shape != ip.shape:
-        raise BenchError(f"the second sweep has {ip.shape} samples, {CODES} were expected")
+    codes = np.array(SORTED_SWEEP)
+    if ip.shape != codes.shape or i_n.shape != ip.shape:
+        raise BenchError(f"the second sweep has {ip.shape} samples, {len(codes)} were expected")
     diff = ip - i_n
     lsb = abs(natural_diff[-1] - natural_diff[0]) / (CODES - 1)
-    apart = np.abs(diff[:SHARED_CODES] - natural_diff[:SHARED_CODES]) / lsb
+    shared = codes < SHARED_CODES
+    apart = np.abs(diff[shared] - natural_diff[codes[shared]]) / lsb
     if np.max(apart) > SAME_DRAW_LSB:
-        code = int(np.argmax(apart))
-        raise BenchError(f"code {code} reads {apart[code]:.3g} LSB apart in the two sweeps: they did not simulate "
+        code = int(codes[shared][np.argmax(apart)])
+        raise BenchError(f"code {code} reads {np.max(apart):.3g} LSB apart in the two sweeps: they did not simulate "
                          "the same circuit")
-    return diff
+    full = np.array(natural_diff, float)
+    full[codes[~shared]] = diff[~shared]
+    return full
 
 
 def binary_cells(natural_diff):
@@ -233,8 +244,9 @@ def main():
     # SORTED SWEEP
     place = positions(order)
     sorted_codes = [code_pattern(c, place) for c in range(CODES)]
-    code_holds = [HOLD_CODE] * CODES
-    ngspice(core_deck(header, netlist, vdd, sorted_codes, code_holds, "core2.txt"), "core2", folder)
+    code_holds = [HOLD_CODE] * len(SORTED_SWEEP)
+    swept = [sorted_codes[c] for c in SORTED_SWEEP]
+    ngspice(core_deck(header, netlist, vdd, swept, code_holds, "core2.txt"), "core2", folder)
     cal = second_sweep(*sample(folder / "core2.txt", code_holds, vdd), raw)
 
     # MODEL AT THE SAME CELLS AND ORDER

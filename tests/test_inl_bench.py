@@ -93,21 +93,34 @@ def test_first_sweep_of_the_wrong_length_fails():
         inl_bench.first_sweep(ip[1:], i_n[1:])
 
 
-def test_second_sweep_needs_the_shared_codes_to_match():
+def test_second_sweep_takes_the_shared_codes_from_the_natural_sweep():
     ip, i_n, _, _ = sweep_currents()
     _, natural_ip, diff = inl_bench.first_sweep(ip, i_n)
-    second_p = natural_ip.copy()
-    second_n = (ip[0] + i_n[0]) - second_p
-    assert inl_bench.second_sweep(second_p, second_n, diff) == pytest.approx(diff, rel=1e-12)
-    # code 17 moved by 0.05 LSB, as another mismatch draw would
+    codes = inl_bench.SORTED_SWEEP
+    assert codes[:3] == [30, 31, 32] and codes[-1] == 255 and len(codes) == 226
+    total = ip[0] + i_n[0]
+    second_p = natural_ip[codes]
+    assert inl_bench.second_sweep(second_p, total - second_p, diff) == pytest.approx(diff, rel=1e-12)
+
+    # code 31 moved by 0.05 LSB, as another mismatch draw would
     moved = second_p.copy()
-    moved[17] += 0.025 * 15.625e-6
+    moved[1] += 0.025 * 15.625e-6
+    with pytest.raises(inl_bench.BenchError, match="code 31"):
+        inl_bench.second_sweep(moved, total - moved, diff)
+
+    # codes from 32 on are in another order: each is taken from the sorted sweep
+    moved = second_p.copy()
+    moved[codes.index(40)] += 2 * 15.625e-6
+    cal = inl_bench.second_sweep(moved, total - moved, diff)
+    assert cal[40] - diff[40] == pytest.approx(4 * 15.625e-6, rel=1e-9)
+    assert np.delete(cal, 40) == pytest.approx(np.delete(diff, 40), rel=1e-12)
+
+
+def test_second_sweep_of_every_code_fails():
+    ip, i_n, _, _ = sweep_currents()
+    _, natural_ip, diff = inl_bench.first_sweep(ip, i_n)
     with pytest.raises(inl_bench.BenchError):
-        inl_bench.second_sweep(moved, (ip[0] + i_n[0]) - moved, diff)
-    # codes from 32 on are in another order and may differ
-    moved = second_p.copy()
-    moved[40] += 2 * 15.625e-6
-    inl_bench.second_sweep(moved, (ip[0] + i_n[0]) - moved, diff)
+        inl_bench.second_sweep(natural_ip, (ip[0] + i_n[0]) - natural_ip, diff)
 
 
 def binary_sweep(common):
