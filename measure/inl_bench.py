@@ -21,11 +21,12 @@ SAMPLE_BEFORE = 0.2e-9
 HOLD_CODE = 6e-9
 HOLD_SINGLE = 30e-9
 
-# The sweeps' cost is about 40 time points a pattern, nearly all in the first ns after D moves, so the
-# holds hardly matter. trtol=20 takes a quarter of them away and moved no reading by more than 1e-4 LSB
-# of the differential output. KLU is left out: with the drawn array's coupling capacitors it took ten
-# times the Newton iterations.
-CORE_OPTIONS = ".option trtol=20"
+# Accuracy of the bench: a change to how it simulates is taken only if the counts and the order stay the
+# same and no LSB figure moves by more than 0.002 LSB, at tt and at ss_cold, seed 1. reltol=1e-3 (after the
+# header's 1e-4) and trtol=40 pass it and take 40 % and 12 % of the sweeps' Newton iterations. The time
+# points sit in the first ns after D moves, so a longer maximum step or shorter holds save little. KLU is
+# left out: with the drawn array's coupling capacitors it took ten times the Newton iterations.
+CORE_OPTIONS = ".option reltol=1e-3 trtol=40"
 MAX_STEP = 1e-9
 RING_STEP = 50e-12      # against 20 ps: periods 0.05 % shorter, S 0.4 % higher, at tt
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
