@@ -136,7 +136,12 @@ NATURAL = [(2 * j, 2 * j + 1) for j in range(7)]
 
 
 def ring_deck(header, netlist, vdd, currents, outfile):
-    """meas_mux and ring_osc with a cell's current drawn from cd_0 through the mux; alterparam per current."""
+    """meas_mux and ring_osc with a cell's current drawn from cd_0 through the mux; alterparam per current.
+
+    The first current must be the lowest. Its run takes 700 ns, and the faster rings of the others stop 10 ns
+    after its last measured edge, which leaves their time steps and periods exactly as in a full run."""
+    if currents[0] != min(currents):
+        raise BenchError(f"the ring curve's first current {currents[0]:.4g} A is not its lowest")
     lines = [f"* inl: the ring's count-versus-current curve (written by measure/inl_bench.py)",
              f".include {header}", f".include {netlist}", f".include {os.path.expandvars(STDCELLS)}",
              f"vdd vdd 0 {vdd}", f".param icell={currents[0]:.6e}",
@@ -152,10 +157,12 @@ def ring_deck(header, netlist, vdd, currents, outfile):
              f".tran 20p 700n 0 {RING_STEP:.4g}",
              ".control"]
     trig = f"trig v(osc) val={vdd / 2} rise=6 targ v(osc) val={vdd / 2} rise=22"
-    for k, i in enumerate(currents):
-        if k:
-            lines += [f"alterparam icell={i:.6e}", "reset"]
-        lines += ["run", f"meas tran tper{k} {trig}"]
+    lines += ["run", f"meas tran tper0 {trig}",
+              f"meas tran ring_end when v(osc)={vdd / 2} rise=22", "let ring_end = ring_end + 10n",
+              "set ring_stop = $&ring_end"]
+    for k, i in enumerate(currents[1:], 1):
+        lines += [f"alterparam icell={i:.6e}", "reset", f"tran 20p $ring_stop 0 {RING_STEP:.4g}",
+                  f"meas tran tper{k} {trig}"]
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -170,3 +170,13 @@ def test_window_phases_follow_the_seed():
     assert np.array_equal(first, inl_bench.window_phases(1))
     assert not np.allclose(first, inl_bench.window_phases(2))
     assert np.std(first) > 0.1
+
+
+def test_ring_deck_stops_the_faster_runs_after_the_slowest():
+    deck = inl_bench.ring_deck("h.spice", "n.spice", 1.2, [98e-6, 100e-6, 102e-6], "ring.txt")
+    control = deck[deck.index(".control"):].splitlines()
+    assert control[1] == "run"
+    assert sum(line.startswith("tran 20p $ring_stop ") for line in control) == 2
+    assert [line.split()[2] for line in control if line.startswith("meas tran tper")] == ["tper0", "tper1", "tper2"]
+    with pytest.raises(inl_bench.BenchError):
+        inl_bench.ring_deck("h.spice", "n.spice", 1.2, [100e-6, 98e-6, 102e-6], "ring.txt")
