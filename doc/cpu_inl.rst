@@ -24,6 +24,8 @@ How we measured
 - CPU is the user and system time of the whole command (``/usr/bin/time``). The two sweeps' Newton
   iterations, from ngspice's ``rusage``, do not depend on the load and are given beside it.
 - Every unchanged run printed the same figures, counts and order.
+- ``signoff sim`` of 273e8d0 at tt with two samples printed the same figures for seed 1 as our run by hand,
+  and took 623 CPU-s for both seeds.
 
 A change is taken only if the counts and the order stay the same and inl_cal_lsb, inl_raw_lsb,
 dnl_cal_lsb, dnl_raw_lsb and model_err_lsb each move by at most 0.002 LSB, at tt and at ss_cold, seed 1.
