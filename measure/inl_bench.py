@@ -21,11 +21,12 @@ SAMPLE_BEFORE = 0.2e-9
 HOLD_CODE = 6e-9
 HOLD_SINGLE = 30e-9
 
-# The sweeps' cost is about 40 time points a pattern, nearly all in the first ns after D moves, so the
-# holds hardly matter. trtol=20 takes a quarter of them away and moved no reading by more than 1e-4 LSB
-# of the differential output. KLU is left out: with the drawn array's coupling capacitors it took ten
-# times the Newton iterations.
-CORE_OPTIONS = ".option trtol=20"
+# Accuracy of the bench: a change to how it simulates is taken only if the counts and the order stay the
+# same and no LSB figure moves by more than 0.002 LSB, at tt and at ss_cold, seed 1. reltol=1e-3 (after the
+# header's 1e-4) and trtol=40 pass it and take 40 % and 12 % of the sweeps' Newton iterations. The time
+# points sit in the first ns after D moves, so a longer maximum step or shorter holds save little. KLU is
+# left out: with the drawn array's coupling capacitors it took ten times the Newton iterations.
+CORE_OPTIONS = ".option reltol=1e-3 trtol=40"
 MAX_STEP = 1e-9
 RING_STEP = 50e-12      # against 20 ps: periods 0.05 % shorter, S 0.4 % higher, at tt
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -33,6 +34,12 @@ HALF, BINARY, CODES = 14, 5, 256
 OFF = HALF              # the all-off pattern follows the 14 half cells in the first sweep
 SHARED_CODES = 32       # codes that switch the binary cells alone
 SAME_DRAW_LSB = 0.01    # largest difference of a shared code between the sweeps
+
+# The codes below SHARED_CODES have the same pattern in both orders, so the sorted sweep takes them from the
+# natural sweep. It starts at code 30, so that code 31 is reached by the same step as in the natural sweep,
+# and codes 30 and 31 check that both decks simulate the same draw. Code 31 reached from code 0 reads 0.03 LSB
+# apart, still settling from the larger step.
+SORTED_SWEEP = [SHARED_CODES - 2, SHARED_CODES - 1, *range(SHARED_CODES, CODES)]
 
 
 class BenchError(RuntimeError):
@@ -129,7 +136,12 @@ NATURAL = [(2 * j, 2 * j + 1) for j in range(7)]
 
 
 def ring_deck(header, netlist, vdd, currents, outfile):
-    """meas_mux and ring_osc with a cell's current drawn from cd_0 through the mux; alterparam per current."""
+    """meas_mux and ring_osc with a cell's current drawn from cd_0 through the mux; alterparam per current.
+
+    The first current must be the lowest. Its run takes 700 ns, and the faster rings of the others stop 10 ns
+    after its last measured edge, which leaves their time steps and periods exactly as in a full run."""
+    if currents[0] != min(currents):
+        raise BenchError(f"the ring curve's first current {currents[0]:.4g} A is not its lowest")
     lines = [f"* inl: the ring's count-versus-current curve (written by measure/inl_bench.py)",
              f".include {header}", f".include {netlist}", f".include {os.path.expandvars(STDCELLS)}",
              f"vdd vdd 0 {vdd}", f".param icell={currents[0]:.6e}",
@@ -145,10 +157,12 @@ def ring_deck(header, netlist, vdd, currents, outfile):
              f".tran 20p 700n 0 {RING_STEP:.4g}",
              ".control"]
     trig = f"trig v(osc) val={vdd / 2} rise=6 targ v(osc) val={vdd / 2} rise=22"
-    for k, i in enumerate(currents):
-        if k:
-            lines += [f"alterparam icell={i:.6e}", "reset"]
-        lines += ["run", f"meas tran tper{k} {trig}"]
+    lines += ["run", f"meas tran tper0 {trig}",
+              f"meas tran ring_end when v(osc)={vdd / 2} rise=22", "let ring_end = ring_end + 10n",
+              "set ring_stop = $&ring_end"]
+    for k, i in enumerate(currents[1:], 1):
+        lines += [f"alterparam icell={i:.6e}", "reset", f"tran 20p $ring_stop 0 {RING_STEP:.4g}",
+                  f"meas tran tper{k} {trig}"]
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -170,18 +184,36 @@ def first_sweep(ip, i_n):
 
 
 def second_sweep(ip, i_n, natural_diff):
-    """The sorted sweep's differential current, once its shared codes match the natural sweep's."""
+    """The sorted order's differential current at every code: the codes of SORTED_SWEEP from the sorted
+    sweep, the others from the natural sweep, once the codes that both hold match."""
     ip, i_n = np.asarray(ip, float), np.asarray(i_n, float)
-    if ip.shape != (CODES,) or i_n.shape != ip.shape:
-        raise BenchError(f"the second sweep has {ip.shape} samples, {CODES} were expected")
+    codes = np.array(SORTED_SWEEP)
+    if ip.shape != codes.shape or i_n.shape != ip.shape:
+        raise BenchError(f"the second sweep has {ip.shape} samples, {len(codes)} were expected")
     diff = ip - i_n
     lsb = abs(natural_diff[-1] - natural_diff[0]) / (CODES - 1)
-    apart = np.abs(diff[:SHARED_CODES] - natural_diff[:SHARED_CODES]) / lsb
+    shared = codes < SHARED_CODES
+    apart = np.abs(diff[shared] - natural_diff[codes[shared]]) / lsb
     if np.max(apart) > SAME_DRAW_LSB:
-        code = int(np.argmax(apart))
-        raise BenchError(f"code {code} reads {apart[code]:.3g} LSB apart in the two sweeps: they did not simulate "
+        code = int(codes[shared][np.argmax(apart)])
+        raise BenchError(f"code {code} reads {np.max(apart):.3g} LSB apart in the two sweeps: they did not simulate "
                          "the same circuit")
-    return diff
+    full = np.array(natural_diff, float)
+    full[codes[~shared]] = diff[~shared]
+    return full
+
+
+def binary_cells(natural_diff):
+    """The binary cells' currents from the natural sweep's differential output. A cell moved from IOUTN to
+    IOUTP raises IOUTP - IOUTN by twice its current. IOUTP alone is read inside the common-mode tail that
+    follows each switching, which the difference cancels."""
+    diff = np.asarray(natural_diff, float)
+    if diff.shape != (CODES,):
+        raise BenchError(f"the natural sweep has {diff.shape} samples, {CODES} were expected")
+    cells = (diff[[1 << k for k in range(BINARY)]] - diff[0]) / 2
+    if not np.all(np.isfinite(cells)) or np.any(cells <= 0):
+        raise BenchError(f"the binary cells read {cells}: each must raise the differential output")
+    return cells
 
 
 def window_phases(seed):
@@ -220,8 +252,9 @@ def main():
     # SORTED SWEEP
     place = positions(order)
     sorted_codes = [code_pattern(c, place) for c in range(CODES)]
-    code_holds = [HOLD_CODE] * CODES
-    ngspice(core_deck(header, netlist, vdd, sorted_codes, code_holds, "core2.txt"), "core2", folder)
+    code_holds = [HOLD_CODE] * len(SORTED_SWEEP)
+    swept = [sorted_codes[c] for c in SORTED_SWEEP]
+    ngspice(core_deck(header, netlist, vdd, swept, code_holds, "core2.txt"), "core2", folder)
     cal = second_sweep(*sample(folder / "core2.txt", code_holds, vdd), raw)
 
     # MODEL AT THE SAME CELLS AND ORDER
@@ -229,7 +262,7 @@ def main():
     model_raw, model_cal = linearity.inl(model[:CODES]), linearity.inl(model[CODES:])
     model_err = model_sweep.inl_gap([model[:CODES], model[CODES:]], [raw, cal])
 
-    binary = natural_ip[[1 << k for k in range(BINARY)]] - natural_ip[0]
+    binary = binary_cells(raw)
     (folder / "inl_result.txt").write_text(
         "cells_uA " + " ".join(f"{c * 1e6:.4f}" for c in [*half, *binary]) + "\n"
         + "window_phases " + " ".join(f"{p:.4f}" for p in phases) + "\n"

@@ -93,21 +93,74 @@ def test_first_sweep_of_the_wrong_length_fails():
         inl_bench.first_sweep(ip[1:], i_n[1:])
 
 
-def test_second_sweep_needs_the_shared_codes_to_match():
+def test_second_sweep_takes_the_shared_codes_from_the_natural_sweep():
     ip, i_n, _, _ = sweep_currents()
     _, natural_ip, diff = inl_bench.first_sweep(ip, i_n)
-    second_p = natural_ip.copy()
-    second_n = (ip[0] + i_n[0]) - second_p
-    assert inl_bench.second_sweep(second_p, second_n, diff) == pytest.approx(diff, rel=1e-12)
-    # code 17 moved by 0.05 LSB, as another mismatch draw would
+    codes = inl_bench.SORTED_SWEEP
+    assert codes[:3] == [30, 31, 32] and codes[-1] == 255 and len(codes) == 226
+    total = ip[0] + i_n[0]
+    second_p = natural_ip[codes]
+    assert inl_bench.second_sweep(second_p, total - second_p, diff) == pytest.approx(diff, rel=1e-12)
+
+    # code 31 moved by 0.05 LSB, as another mismatch draw would
     moved = second_p.copy()
-    moved[17] += 0.025 * 15.625e-6
+    moved[1] += 0.025 * 15.625e-6
+    with pytest.raises(inl_bench.BenchError, match="code 31"):
+        inl_bench.second_sweep(moved, total - moved, diff)
+
+    # codes from 32 on are in another order: each is taken from the sorted sweep
+    moved = second_p.copy()
+    moved[codes.index(40)] += 2 * 15.625e-6
+    cal = inl_bench.second_sweep(moved, total - moved, diff)
+    assert cal[40] - diff[40] == pytest.approx(4 * 15.625e-6, rel=1e-9)
+    assert np.delete(cal, 40) == pytest.approx(np.delete(diff, 40), rel=1e-12)
+
+
+def test_second_sweep_of_every_code_fails():
+    ip, i_n, _, _ = sweep_currents()
+    _, natural_ip, diff = inl_bench.first_sweep(ip, i_n)
     with pytest.raises(inl_bench.BenchError):
-        inl_bench.second_sweep(moved, (ip[0] + i_n[0]) - moved, diff)
-    # codes from 32 on are in another order and may differ
-    moved = second_p.copy()
-    moved[40] += 2 * 15.625e-6
-    inl_bench.second_sweep(moved, (ip[0] + i_n[0]) - moved, diff)
+        inl_bench.second_sweep(natural_ip, (ip[0] + i_n[0]) - natural_ip, diff)
+
+
+def binary_sweep(common):
+    """A first sweep whose codes 1, 2, 4, 8 and 16 still carry a common-mode current on both outputs, and
+    the binary cells' currents."""
+    ip, i_n, _, natural = sweep_currents()
+    binary_codes = inl_bench.OFF + 1 + np.array([1, 2, 4, 8, 16])
+    ip, i_n = ip.copy(), i_n.copy()
+    ip[binary_codes] += common
+    i_n[binary_codes] += common
+    return ip, i_n, natural[[1, 2, 4, 8, 16]] - natural[0]
+
+
+def test_binary_cells_are_half_the_differential_step():
+    ip, i_n, binary = binary_sweep(0.0)
+    _, _, diff = inl_bench.first_sweep(ip, i_n)
+    assert diff[[1, 2, 4, 8, 16]] - diff[0] == pytest.approx(2 * binary, rel=1e-9)
+    assert inl_bench.binary_cells(diff) == pytest.approx(binary, rel=1e-9)
+
+
+def test_binary_cells_ignore_a_common_mode_tail():
+    """0.2 LSB of common mode on both sides: IOUTP alone reads every binary cell 0.2 LSB high."""
+    tail = 0.2 * 15.625e-6
+    ip, i_n, binary = binary_sweep(tail)
+    _, natural_ip, diff = inl_bench.first_sweep(ip, i_n)
+    assert inl_bench.binary_cells(diff) == pytest.approx(binary, rel=1e-9)
+    from_ioutp = natural_ip[[1, 2, 4, 8, 16]] - natural_ip[0]
+    assert from_ioutp - binary == pytest.approx([tail] * 5, rel=1e-6)
+
+
+def test_binary_cells_of_a_garbled_sweep_fail():
+    _, _, diff = inl_bench.first_sweep(*binary_sweep(0.0)[:2])
+    with pytest.raises(inl_bench.BenchError):
+        inl_bench.binary_cells(diff[1:])
+    with pytest.raises(inl_bench.BenchError):
+        inl_bench.binary_cells(-diff)              # outputs swapped
+    garbled = diff.copy()
+    garbled[4] = np.nan
+    with pytest.raises(inl_bench.BenchError):
+        inl_bench.binary_cells(garbled)
 
 
 def test_window_phases_follow_the_seed():
@@ -117,3 +170,13 @@ def test_window_phases_follow_the_seed():
     assert np.array_equal(first, inl_bench.window_phases(1))
     assert not np.allclose(first, inl_bench.window_phases(2))
     assert np.std(first) > 0.1
+
+
+def test_ring_deck_stops_the_faster_runs_after_the_slowest():
+    deck = inl_bench.ring_deck("h.spice", "n.spice", 1.2, [98e-6, 100e-6, 102e-6], "ring.txt")
+    control = deck[deck.index(".control"):].splitlines()
+    assert control[1] == "run"
+    assert sum(line.startswith("tran 20p $ring_stop ") for line in control) == 2
+    assert [line.split()[2] for line in control if line.startswith("meas tran tper")] == ["tper0", "tper1", "tper2"]
+    with pytest.raises(inl_bench.BenchError):
+        inl_bench.ring_deck("h.spice", "n.spice", 1.2, [100e-6, 98e-6, 102e-6], "ring.txt")
