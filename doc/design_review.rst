@@ -260,8 +260,8 @@ and the plan was changed with it (L1 to L14, then F1 to F5 on the changed plan).
      - moderate
      - DIS and MUXEN cannot meet a half-cycle output delay behind the gated tree.
      - Half-cycle output delay on D alone; DIS and MUXEN a whole cycle.
-     - Row ``flow_setup`` (D has 0.80 ns of slack at slow). The D register sits on the free clock, but its
-       latency after the stock tree is 0.615 ns against the plan's 0.4 ns (listed).
+     - Row ``flow_setup`` (D has 0.90 ns of slack at slow). The D register sits on the free clock, but its
+       latency after the stock tree is 0.49 ns against the plan's 0.4 ns (listed).
    * - F5
      - minor
      - A CPU-time choice was put under a 'tool:' row.

@@ -303,7 +303,9 @@ latency was 1.64 ns.
 with 15 sg13g2_buf_16.
 
 *Fix:* ``-no_insertion_delay`` in the tree's arguments (``flow/config.mk``). The latency is 0.61 ns and
-D's slack +0.80 ns.
+D's slack +0.80 ns. With the lean logic the free tree has fewer sinks, and the flow bench on 148711d
+gives 0.49 ns and +0.90 ns. The root tree still has three levels of sg13g2_buf_16 for about 40 sinks
+under the kit's fanout of 8, so the plan's 0.4 ns stays listed (pending row ``d_latency``).
 
 A shared input failed setup after hold repair
 ---------------------------------------------
@@ -330,7 +332,7 @@ threads (pin access 1:33 of CPU in 19 s).
 The lean logic over its area budget
 -----------------------------------
 *Seen:* the logic must stay within 1,000 flip-flops and 100,000 um^2 of cells after the stock flow's
-synthesis, with every path within a period at the slow corner. Four attempts, each synthesised with
+synthesis, with every path within a period at the slow corner. Five attempts, each synthesised with
 ``flow/config.mk`` (``make ... synth``):
 
 1. One sequential datapath on flip-flop files (a divider, an adder and a comparator, sums kept in place
@@ -344,7 +346,10 @@ synthesis, with every path within a period at the slow corner. Four attempts, ea
 4. Timing closed at synthesis by a register after the program's decode, one-hot file selects, a
    compare's zero from operand equality, stage 1 moving its cell in one step, and a two-cycle path
    for latch-file reads that the program never makes in the cycle after a write: 611 flip-flops,
-   546 latches, 106,709 um^2.
+   546 latches, 106,709 um^2, but setup missed by 0.52 ns after the clock tree.
+5. A read stage ahead of the ALU and the other cuts of 'The lean logic's setup after routing': 685
+   flip-flops, 546 latches, 48 clock gates, 110,107 um^2, every path within the period after routing
+   (flow bench, commit 148711d).
 
 *Cause:* the storage that the sort needs (14 counts, 14 currents of 25 bits, the permutation and the
 LUT, about 600 bits) with its read ports takes about 44,000 um^2 on its own (a latch-file skeleton
@@ -353,7 +358,7 @@ sequencer about 35,000 more. Closing 4 ns at the slow corner then costs register
 that the area mapping alone does not give back.
 
 *Fix:* none within the budget. The flip-flop bound is met; the area stays listed (pending row
-``logic_area``) with its best figure.
+``logic_area``) with the smallest figure that also meets timing, 110,107 um^2.
 
 A count taken as it was stored stayed unranked
 ----------------------------------------------
@@ -376,3 +381,28 @@ about 1.1 ns late, the time the data takes to pass the open latch.
 *Fix:* the sort program reads no entry in the cycle after writing it, and stage 1 drops every compare of
 a count stored at the edge before; the SDC gives those paths two cycles, and
 ``benches/file_reads.svh`` fails any run of the logic benches that reads an entry early.
+
+The lean logic's setup after routing
+------------------------------------
+*Seen:* with the program's reads moved to two cycles, the flow bench still missed setup at the slow
+corner. After the clock tree (flow bench on the logic of ddb4dae) the ALU's low half missed by 0.52 ns,
+the path running from the one-hot selects through the file multiplexers into the 15-bit adder. With a
+read stage added, the routed run missed by 0.205 ns on CNT_ADDR to CNT_RDATA, and by up to 0.15 ns into
+stage 1's move in ``perm`` and into the divider's start. The stock repair had also put a chain of about
+50 buffers between a count latch and the ALU's operand registers, which then missed their two cycles.
+
+*Cause:* every latch-file read shared a cycle with the logic after it. CNT_ADDR reaches the gated count
+file, whose clock is about 0.9 ns later than the free clock, so it carries a 0.59 ns hold delay at the
+slow corner, and the read register on the free clock took that delay into its own path. The repair
+rebuffered the count latches' outputs in favour of that path, pushing their other loads further back.
+Stage 1 searched ``perm`` for its cell's position in the cycle of the move, and the divider took its start
+from the divisor's bit length through the count file's multiplexer.
+
+*Fix:* the ALU reads the low halves of its file operands into registers a cycle before adding them and
+the high halves while the low half is added (a verdict now acts five cycles after its compare, the
+program takes 65 cycles), CNT_RDATA's register is clocked through a gate held open, stage 1 registers
+its cell's position during the scan, and the divider takes a reciprocal's start in its first cycle.
+The SDC gives the count file's paths into ``bp_sort3s`` two cycles, and the divider takes a count
+stored at the last edge from the file's data register. The flow bench on 148711d then has 0 route
+violations, setup slack 0 at slow (count-file latches borrowing, the worst flip-flop endpoint +0.04 ns)
+and hold slack +0.014 ns at fast.
