@@ -375,7 +375,7 @@ of two equal counts the higher cell is ranked first. Row tie_order catches it (`
 with the patch applied, ``python3 benches/logic_cases.py`` on a copy); row done_order sees it too.
 
 Results of ``signoff sim signoff/bucket_pair.toml logic_cases`` and
-``signoff sim signoff/bucket_pair.toml logic`` on this RTL (23 December 2026):
+``signoff sim signoff/bucket_pair.toml logic`` on f22e962, whose RTL is that of 148711d:
 
 ==================== ======= =======
 figure               value   limit
@@ -386,7 +386,25 @@ resort_err           0       0
 m_on_start_err       0       0
 idle_write_err       0       0
 gate_off_err         0       0
+done_order_err       0       0
+start_held_err       0       0
+tie_order_err        0       0
 failures             0       0
 unknown_outputs      0       0
 reset_value_err      0       0
 ==================== ======= =======
+
+The flow bench (``python3 benches/flow.py``) on 148711d:
+
+==================== ========== ============
+figure               value      limit
+==================== ========== ============
+flip_flops           685        1,000
+latches              546
+clock_gates          48
+cell_area_um2        110,107    100,000 (missed, pending row ``logic_area``)
+route_violations     0          0
+setup_slack_ns       0          >= 0 (latches borrowing; worst flip-flop endpoint +0.04)
+hold_slack_ns        +0.014     >= 0
+d_clock_latency_ns   0.49       about 0.4 (pending row ``d_latency``)
+==================== ========== ============
