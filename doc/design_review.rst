@@ -162,7 +162,7 @@ and the plan was changed with it (L1 to L14, then F1 to F5 on the changed plan).
      - ``s1_done`` stayed high after a sort, so a repeated run checked its counts against a stale median:
        equal runs ended CAL_DONE then CAL_ERR, and a count 23 % off passed after a clean run.
      - C_SORT1 waits for ``s1_done`` with ``sort_start`` low.
-     - Logic case ``resort`` (row ``cal_resort``); ``fault_logic`` plants the slip again.
+     - Logic case ``resort`` (row ``cal_resort``).
    * - L2
      - serious
      - Paths over the 4 ns period at the slow library: the median check, S_SUM, the divider's two steps.

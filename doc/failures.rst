@@ -158,7 +158,8 @@ held the previous sort's flag, so the counts were checked against the median of 
 restarted.
 
 *Fix:* C_SORT1 waits for ``s1_done`` with ``sort_start`` low (``rtl/bp_cal.sv``). Row ``cal_resort``
-keeps the case, and ``fault_logic`` puts the slip back.
+keeps the case. The lean logic has no ``s1_done``, and ``fault_logic`` now plants a tie-rule slip
+(design review P6).
 
 M written on the start edge was not the M of the run
 ----------------------------------------------------
