@@ -162,5 +162,6 @@ alterparam irefv=126.25u
 reset
 tran 0.1n 0.72u 0 0.1n
 wrdata pair_raised.dat v(OSC) v(MUXEN_0) v(OP0) v(ON0)
+rusage all
 .endc
 .end

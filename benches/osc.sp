@@ -150,5 +150,6 @@ alterparam irefv=126.25u
 reset
 tran 0.1n 1u 0 0.1n
 wrdata osc_raised.dat v(OSC) v(MUXEN_0) v(IREF)
+rusage all
 .endc
 .end

@@ -12,5 +12,6 @@ let vdiff = v(IOUTP) - v(IOUTN)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(CLK) v(D_0) vdiff
+rusage all
 .endc
 .end
