@@ -43,7 +43,7 @@ test: deps rtl
 	python3 -m pytest -q tests
 
 # The main job: the whole DAC on transistors with the logic in d_cosim, at the typical corner.
-# It takes about 10 minutes on one core: show the run's log and the time spent every 30 s.
+# It takes about 7 CPU-minutes (426 CPU-s at tt on a shared machine): show the run's log and the time spent every 30 s.
 top: deps rtl layout
 	@start=$$(date +%s); run=$(BUILD)/signoff/bucket_pair.sim.top/spec/top/tt; shown=0; \
 	signoff sim $(CONFIG) top --corner tt > $(BUILD)/top.log 2>&1 & sim=$$!; \
@@ -65,7 +65,7 @@ inl settle osc supply logic_cases logic model: deps rtl layout
 	signoff sim $(CONFIG) $@ --corner tt
 
 # The logic through the kit's stock OpenROAD flow to detailed routing, timed at the kit's slow and fast
-# corners and its power taken at tt (flow/run.sh): about 7 minutes on 8 cores, 38 CPU-minutes.
+# corners and its power taken at tt (flow/run.sh): about 60 CPU-minutes, on every core.
 flow: deps
 	signoff sim $(CONFIG) flow --corner tt
 
