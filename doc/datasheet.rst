@@ -18,9 +18,10 @@ Three-Stage Current Source Sorting" (Mohyar and Kobayashi, sections 2 and 4).
 Performance
 -----------
 
-Figures from the whole `.ci/run` on a clean clone of commit b1c7ab9 (2026-12-23), over the four locked corners,
-the crossings that rows name and five mismatch seeds where a row asks for them. Both configurations ended
-SIGNOFF PASS.
+Figures from the whole `.ci/run` on a clean clone of commit 0ec21f0 (2026-12-24), over the four locked corners,
+the crossings that rows name and five mismatch seeds where a row asks for them. The drawn array's
+configuration ended SIGNOFF PASS; the whole DAC's ended SIGNOFF OPEN, with every row of the specification
+met and the logic's cell area over the plan's budget (below).
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +34,7 @@ SIGNOFF PASS.
      - from
    * - 1, INL after calibration (inl_cal)
      - 0.8 LSB
-     - 0.198 LSB (0.042 to 0.198)
+     - 0.198 LSB (0.045 to 0.198)
      - ss_cold seed 1, of 4 corners x 5 seeds
      - transistors
    * - INL before calibration (inl_raw), printed beside
@@ -43,7 +44,7 @@ SIGNOFF PASS.
      - transistors
    * - 2, DNL after calibration (dnl_cal)
      - 0.5 LSB
-     - 0.239 LSB (0.051 to 0.239)
+     - 0.240 LSB (0.050 to 0.240)
      - ss_cold seed 1
      - transistors
    * - 3, full-scale settling (settle), alone and after 52 full-rate steps
@@ -63,7 +64,7 @@ SIGNOFF PASS.
      - transistors
    * - 4, time to measure one cell (cell_time, cell_time_slow)
      - 2 us
-     - 1.848 us (1.808 to 1.848)
+     - 1.848 us (1.812 to 1.848)
      - ss_cold, also at 1.32 V
      - transistors and RTL
    * - 5, median INL after over before, 200 draws (cal_gain)
@@ -78,17 +79,17 @@ SIGNOFF PASS.
      - model
    * - 7, supply current at full-scale code (supply)
      - 10 mA
-     - 5.49 mA (4.37 transistors, 1.13 logic)
+     - 5.25 mA (4.37 transistors, 0.88 logic)
      - tt
      - transistors and logic after global routing (estimate)
    * - model against the transistors' INL curve (model_fit)
      - 0.15 LSB
-     - 0.026 LSB (0.015 to 0.026)
+     - 0.025 LSB (0.014 to 0.025)
      - ff_hot seed 5, of 4 corners x 5 seeds
      - model and transistors
    * - whole DAC: settled 64-code ramp (function)
      - 0.5 LSB
-     - 0.031 LSB (0.016 to 0.031)
+     - 0.028 LSB (0.017 to 0.028)
      - ff_hot, of 4 corners
      - transistors and RTL
    * - whole DAC: counts and LUT (measure, lut)
@@ -103,9 +104,14 @@ SIGNOFF PASS.
      - RTL and model
    * - stock flow: route violations, setup and hold slack at the slow and fast corners with 5 % derate
      - 0, 0 ns, 0 ns
-     - 0, +0.071 ns, +0.054 ns
+     - 0, 0 ns (a latch borrowing), +0.026 ns
      - slow and fast
      - routed logic
+   * - calibration logic after synthesis: flip-flops (logic_flip_flops) and cell area (logic_area)
+     - 1,000, 100,000 um^2
+     - 685 (with 546 latches and 48 clock gates), 110,107 um^2: the area is missed
+     - stock flow
+     - synthesised logic
 
 "Transistors" means every block on its schematic with the unit array drawn and extracted with its
 capacitance. The array's resistance is judged on its own (settle_drawn, and a carry DNL of 0.0004 LSB

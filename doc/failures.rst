@@ -407,3 +407,27 @@ The SDC gives the count file's paths into ``bp_sort3s`` two cycles, and the divi
 stored at the last edge from the file's data register. The flow bench on 148711d then has 0 route
 violations, setup slack 0 at slow (count-file latches borrowing, the worst flip-flop endpoint +0.04 ns)
 and hold slack +0.014 ns at fast.
+
+The lean logic's flow took twice the CPU
+----------------------------------------
+*Cause:* the latch files' multiplexers start detailed routing with about 5,000 violations. At the
+45 % utilisation kept from the flip-flop logic the router needed nine passes, 89 of the flow's 115
+CPU-minutes (flow bench, commit 148711d, on a machine shared with other jobs), against 50 for the whole
+flow of the earlier logic.
+
+*Fix:* 35 % utilisation and a placement density of 0.50 (``flow/config.mk``): five passes, 44
+CPU-minutes, 61.5 for the whole flow, with setup slack 0 at slow and hold +0.026 ns at fast. Tried and
+not taken, each a flow bench run of the same RTL: 28 % (54 CPU-minutes in the router, 72.9 in all), the
+kit's own routing tracks at 35 % (6,953 violations at the first pass against 4,878; stopped), one site of
+cell padding in placement (39.1 CPU-minutes, but setup slack -0.107 ns at slow), the same with a setup
+margin of 0.30 ns, and padding in detailed placement alone (both failed: a diode for one antenna
+violation found no room among the fillers).
+
+A pending row for a row that no configuration held
+--------------------------------------------------
+*Cause:* ``signoff/pending`` listed ``bucket_pair:spec:logic_area`` for the logic's area while the flow
+bench printed ``cell_area_um2`` and no row judged it, so signoff found nothing failing under the row and
+failed the run (CI of 66c7902).
+
+*Fix:* project rows ``logic_flip_flops`` and ``logic_area`` on the flow bench's figures, with the
+budgets of architecture section 3; the pending row now stands over a row that fails.

@@ -408,3 +408,7 @@ setup_slack_ns       0          >= 0 (latches borrowing; worst flip-flop endpoin
 hold_slack_ns        +0.014     >= 0
 d_clock_latency_ns   0.49       about 0.4 (pending row ``d_latency``)
 ==================== ========== ============
+
+In the CI of 0ec21f0, placed at 35 % utilisation in place of 45 % (``flow/config.mk``), the same synthesis
+gave 0 route violations, setup slack 0 at slow (a LUT latch borrowing), hold slack +0.026 ns at fast and a
+D clock latency of 0.49 ns, in 65.3 CPU-minutes.
