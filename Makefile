@@ -43,7 +43,7 @@ test: deps rtl
 	python3 -m pytest -q tests
 
 # The main job: the whole DAC on transistors with the logic in d_cosim, at the typical corner.
-# It takes about 7 CPU-minutes (426 CPU-s at tt on a shared machine): show the run's log and the time spent every 30 s.
+# About 7 CPU-minutes (426 CPU-s at tt, doc/cpu_top.rst): show the run's log and the time every 30 s.
 top: deps rtl layout
 	@start=$$(date +%s); run=$(BUILD)/signoff/bucket_pair.sim.top/spec/top/tt; shown=0; \
 	signoff sim $(CONFIG) top --corner tt > $(BUILD)/top.log 2>&1 & sim=$$!; \

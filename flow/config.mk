@@ -23,8 +23,8 @@ export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.15
 
 # FLOORPLAN AND PLACEMENT
-# The latch files' muxes start detailed routing with some 5,000 violations at any density; at 35 % they
-# clear in 5 passes, 44 CPU-minutes, against 9 passes and 89 at 45 %, and 54 at 28 %.
+# The latch files' muxes start detailed routing with about 5,000 violations at 28, 35 and 45 %; at 35 %
+# they clear in 5 passes, 44 CPU-minutes, against 9 passes and 89 at 45 %, and 54 at 28 %.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.50
 export MAKE_TRACKS      = $(BP_ROOT)/flow/tracks.tcl

@@ -84,7 +84,7 @@ The project's own rows in the same run:
 | count_pair: cell 1's count less the count its operating current predicts, at one M | <= 0.1 count | 0.071 count (0.002 to 0.071) | ss_hot; 5 seeds |
 | cal_partial_m, cnt_b2b, cal_resort, cnt_m_on_start, cnt_idle_write, gate_off, done_order, start_held, tie_order, logic_reset_values: logic cases | 0 | 0 | Icarus |
 | logic_flip_flops: the calibration logic's flip-flops after synthesis | <= 1,000 | 685 (and 546 latches, 48 clock gates) | stock flow |
-| logic_area: the calibration logic's cell area after synthesis | <= 100,000 um^2 | 110,107 um^2, missed (pending) | stock flow |
+| logic_area: the calibration logic's cell area after synthesis | <= 100,000 um^2 | 110,100 um^2 as printed (110,107 in the synthesis report), missed (pending) | stock flow |
 
 The planted faults were each caught: `fault_circuit` (mux switches at minimum length) by row `mux_drop`,
 `fault_logic` (stage 1 keys a count with its cell index not inverted, so the higher of two equal cells
