@@ -47,12 +47,12 @@ met and the logic's cell area over the plan's budget (below).
      - 0.240 LSB (0.050 to 0.240)
      - ss_cold seed 1
      - transistors
-   * - 3, full-scale settling (settle), alone and after 52 full-rate steps
+   * - 3, full-scale settling of the differential output (settle), alone and after 52 full-rate steps
      - 3 ns
      - 2.24 ns (0.84 to 2.24)
      - ss_cold, toggled
      - transistors
-   * - 3, full-scale settling on the array with its resistance (settle_drawn)
+   * - 3, full-scale settling of the differential output on the array with its resistance (settle_drawn)
      - 3 ns
      - 1.87 ns (0.88 to 1.87)
      - ss_cold
@@ -276,9 +276,11 @@ How the figures are measured
   window phase drawn from the seed, the logic's own sorting modules give the order, and a second sweep
   runs every code in that order.
 - `settle` times a step of code 0 to 255 from the falling CLK edge that latches it, to the last exit
-  from a band of 0.5 LSB about the final value. The final value is the output averaged over a whole clock
-  period that starts 150 ns after the edge, where the bias tail has decayed. One step starts from rest,
-  and the other follows at least 50 full-rate toggles of 0 and 255.
+  from a band of 0.5 LSB about the final value. The figure is of the differential output, IOUTP - IOUTN.
+  Either output alone carries a common-mode tail after each switching and does not settle to 0.5 LSB
+  within 3 ns. The final value is the output averaged over a whole clock period that starts 150 ns
+  after the edge, where the bias tail has decayed. One step starts from rest, and the other follows at
+  least 50 full-rate toggles of 0 and 255.
 - `osc` runs one half cell, the mux and the ring with the logic's own wait, and repeats the window with
   IREF 1 % higher. The two periods give the ring's sensitivity S, and the count step is 1 / (N * S). The
   cell time is taken from the logic's own cycles in Icarus for a cell three sigma weaker than cell 0.

@@ -272,7 +272,7 @@ Review of the signed-off design and of the lean logic
 -----------------------------------------------------
 
 A review of the signed-off design (up to efae98d) and of the plan's changes T1 to T5 added E1 to E6
-and P1 to P6.
+and P1 to P6. D1 was found later, in the documents.
 
 .. list-table::
    :header-rows: 1
@@ -353,6 +353,12 @@ and P1 to P6.
      - A sort on counts alone breaks the tie rule of R7.
      - Stage 1 compares {count, ~cell}.
      - Row ``tie_order`` (0); the planted ``fault_logic`` drops the inversion and is caught by it.
+   * - D1
+     - minor
+     - The logic notes said any failed full run clears M, which a median failure does not. Settling was
+       not called differential, and either output alone misses 3 ns.
+     - Both corrected.
+     - No case reads M after a median failure.
 
 Measuring headroom at ss_hot
 ----------------------------

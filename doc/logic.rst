@@ -260,8 +260,9 @@ An error sets CAL_ERR, ends the run through IDLE and leaves the LUT as it was.
    * - a count c with 5c < 2 * (c7 + c8) or 5c > 3 * (c7 + c8), c7 and c8 the 7th and 8th smallest
      - by the sort, before it writes the LUT (exactly ``|c - median| > median / 5``)
 
-A full run that fails after its probe has stored a new M also clears M, so no later partial run can
-mix windows over two values of M.
+A full run that fails in a window after its probe has stored a new M also clears M, so no later
+partial run can mix windows over two values of M. A full run that fails the sort's median check keeps
+its new M, because all fourteen counts were taken over it.
 
 Partial calibration
 -------------------

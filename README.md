@@ -57,8 +57,8 @@ resistance too, and the rest of the core stays schematic.
 | 1, inl_cal: INL after calibration | <= 0.8 LSB | 0.198 LSB (0.045 to 0.198) | ss_cold seed 1; 4 corners x 5 seeds | schematic, array drawn |
 | 1, inl_raw: INL before calibration (printed beside) | none | 0.182 to 0.330 LSB | 4 corners x 5 seeds | schematic, array drawn |
 | 2, dnl_cal: DNL after calibration | <= 0.5 LSB | 0.240 LSB (0.050 to 0.240) | ss_cold seed 1; 4 corners x 5 seeds | schematic, array drawn |
-| 3, settle: full-scale step, alone and after 52 full-rate steps | <= 3 ns | 2.24 ns (0.84 to 2.24) | ss_cold, toggled; 4 corners | schematic, array drawn |
-| 3, settle_drawn: full-scale step from rest | <= 3 ns | 1.87 ns (0.88 to 1.87) | ss_cold; 4 corners | array extracted with resistance |
+| 3, settle: full-scale settling of the differential output, alone and after 52 full-rate steps | <= 3 ns | 2.24 ns (0.84 to 2.24) | ss_cold, toggled; 4 corners | schematic, array drawn |
+| 3, settle_drawn: full-scale settling of the differential output, from rest | <= 3 ns | 1.87 ns (0.88 to 1.87) | ss_cold; 4 corners | array extracted with resistance |
 | 4, count_step: one count step | <= 0.25 % | 0.159 % (0.129 to 0.159) | ss_hot; 4 corners | schematic, array drawn |
 | 4, cell_time: time to measure one cell | <= 2 us | 1.848 us (1.812 to 1.848) | ss_cold; 4 corners | schematic, array drawn |
 | 4, count_step_fast | <= 0.25 % | 0.145 % | ff_hot at 1.08 V | schematic, array drawn |
