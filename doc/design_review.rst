@@ -356,9 +356,9 @@ and P1 to P6. D1 was found later, in the documents.
    * - D1
      - minor
      - The logic notes said any failed full run clears M, which a median failure does not. Settling was
-       not called differential, and either output alone misses 3 ns.
+       not called differential.
      - Both corrected.
-     - No case reads M after a median failure.
+     - The settle benches judge IOUTP - IOUTN. No case reads M after a median failure.
 
 Measuring headroom at ss_hot
 ----------------------------
